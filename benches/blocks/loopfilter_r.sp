@@ -1,0 +1,40 @@
+* loop filter, transconductor resistance and current
+* ----------------------------------------------------------------------------
+* loopfilter_r.sp    Lead-lag resistor value and linearity
+* ----------------------------------------------------------------------------
+
+.param vc=0.9 step=0.05
+vdd    vdd   0   {vdd}
+ibias  bias  0   10n
+vctrl  vctrl 0   dc {vc} ac 1 pwl(0 {vc} 100u {vc} 100.1u {vc+step})
+xdut   vctrl bias vdd 0 loopfilter
+
+.control
+set num_threads=1
+
+* small signal
+* Above 2 kHz C1 is a short against R, so the real part of the admittance is 1/R.
+ac lin 3 2k 10k
+let rsmall = 1/real(-i(vctrl))/1e6
+meas ac r_mohm find rsmall at=6k
+echo "r_mohm = $&r_mohm"
+
+* large signal, chord over a step on vctrl
+set index = 0
+foreach s -0.2 -0.05 0.05 0.2
+  alterparam step = $s
+  reset
+  tran 0.05u 104u 0 0.05u
+  meas tran ibefore find i(vctrl) at=99u
+  meas tran iafter find i(vctrl) at=103u
+  meas tran iidle avg i(vdd) from=50u to=99u
+  let chord = $s/(ibefore-iafter)/1e6
+  echo "step_v_$index = $s"
+  echo "r_chord_mohm_$index = $&chord"
+  let next = $index + 1
+  set index = "$&next"
+end
+let idd = -iidle*1e9
+echo "idd_na = $&idd"
+.endc
+.end

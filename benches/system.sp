@@ -1,0 +1,57 @@
+* buntune system: whole circuit from a cold start, chopped 1 mVpp tone at 8 kHz
+* ----------------------------------------------------------------------------
+* system.sp    Cold start, lock time, gain and supply current
+* ----------------------------------------------------------------------------
+
+.include $ROOT/design/core.spice
+.include $ROOT/design/biquad.spice
+.include $ROOT/design/replica.spice
+.include $ROOT/design/buntune.spice
+
+.param fref   = 8k
+.param tref   = {1/fref}
+.param edge   = 1u
+.param vchop  = 0.5m
+.param tstop  = 25m
+
+* ---- Supply and reference current ---------------------------------------------
+vsup   vdd  0  pwl(0 0 100u {vdd})
+iiref  0    iref  pwl(0 0 100u 20n)
+
+* ---- Reference clock through its driver's impedance ----------------------------
+vref   refsrc 0  pulse(0 {vdd} {tref/2} {edge} {edge} {tref/2-edge} {tref})
+rref   refsrc ref  1k
+
+* ---- Chopped tone, in phase with ref, 50 kohm in each leg -------------------------
+ecm    cm     0  vdd 0 0.5
+vchp   srcp   cm  pulse({-vchop/2} {vchop/2} {tref/2} {edge} {edge} {tref/2-edge} {tref})
+echn   srcn   cm  srcp cm -1
+rinp   srcp   inp  50k
+rinn   srcn   inn  50k
+
+* ---- Trim at code 8, normal mode ------------------------------------------------
+rt3    vdd    trim3    10k
+rt2    trim2  0        10k
+rt1    trim1  0        10k
+rt0    trim0  0        10k
+rten   test_en 0       10k
+
+* ---- Demodulator load -----------------------------------------------------------
+cloadp outp   0  2p
+cloadn outn   0  2p
+
+xdut vdd 0 inp inn outp outn ref iref trim3 trim2 trim1 trim0 test_en
++    code3 code2 code1 code0 done buntune
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(inp) v(inn) v(xdut.vco) v(xdut.vctrl) i(vsup)
+tran 1u 25m 0 2u
+let vout = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+let vco = v(xdut.vco)
+let vctrl = v(xdut.vctrl)
+let isup = -i(vsup)
+wrdata system.data vout vin vco vctrl isup
+.endc
+.end

@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# system_post.py    Lock time, gain and current of the cold start
+# ----------------------------------------------------------------------------
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from buntune import measure  # noqa: E402
+
+FREF = 8000.0
+WINDOW = 2e-3           # gain and current are taken over the last 2 ms
+LOCK_BAND = 0.005       # lock: every period within 0.5% of the final frequency
+REF_BAND = 0.001        # the final frequency must equal the reference within 0.1%
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    table = measure.read_wrdata(folder / "system.data", 10)
+    time = table[:, 0]
+    vout, vin, vco, vctrl, isup = (table[:, k] for k in (1, 3, 5, 7, 9))
+    stop = time[-1]
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+    edges = measure.rising_edges(time, vco, vdd / 2)
+    locked, final = measure.lock_time(edges, band=LOCK_BAND)
+    vco_error = 100 * (final / FREF - 1)
+    gain = measure.gain_fundamental_db(time, vin, vout, FREF, stop - WINDOW, stop)
+    window = time >= stop - WINDOW
+    idd = measure.average(time[window], isup[window])
+
+    print(f"vco_error_pct = {vco_error:.4f}")
+    print(f"vctrl_v = {vctrl[-1]:.4f}")
+    print(f"gain_db = {gain:.3f}")
+    print(f"idd_ua = {idd * 1e6:.4f}")
+    if abs(vco_error) > 100 * REF_BAND:
+        print(f"not locked: the final VCO frequency is {final:.1f} Hz, "
+              f"{vco_error:+.3f}% from the reference, so no lock time is printed")
+        return 1
+    if locked > stop - WINDOW:
+        print("locked only inside the measurement window, so no lock time is printed")
+        return 1
+    print(f"lock_time_ms = {locked * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except measure.MeasureError as error:
+        print(f"system: {error}")
+        sys.exit(1)

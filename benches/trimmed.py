@@ -1,0 +1,120 @@
+# ----------------------------------------------------------------------------
+# trimmed.py    Four-step search at 27 C and 1.8 V, f0 at the corner
+# ----------------------------------------------------------------------------
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from buntune import measure, plant  # noqa: E402
+from buntune.session import SimulationError  # noqa: E402
+
+SEARCH_TEMP = 27.0
+SEARCH_VDD = 1.8
+PERIODS = 24             # reference periods per step
+AUTOZERO = 14            # az high in periods 1 to 14 of each step
+DECIDE = range(15, 23)   # samples of periods 15 to 22 reach the logic by period 24
+T = plant.TREF
+
+
+def decide(samples):
+    """Majority of the samples: True where the output leads (clear the bit)."""
+    if len(samples) != len(DECIDE):
+        raise measure.MeasureError(f"{len(samples)} samples, expected {len(DECIDE)}")
+    return sum(samples) > len(samples) / 2
+
+
+def same_die(first, second, tolerance=1e-6):
+    """The trim ratio at code 8 read in two parts of one run must be equal."""
+    if abs(first / second - 1) > tolerance:
+        raise measure.MeasureError(
+            f"trim ratio at code 8 differs between parts of the run ({first:.6f}, {second:.6f}): "
+            "two dies were simulated")
+
+
+def search(die, volts):
+    """The successive-approximation search, one continuous transient."""
+    die.set_vctrl(volts)
+    die.set_tone(True)
+    code = 0
+    die.set_code(8, test_mode=True)
+    die.set_pins(az=1)
+    die.start(AUTOZERO * T, 4 * PERIODS * T + T)
+    for step, bit in enumerate((3, 2, 1, 0)):
+        trial = code | (1 << bit)
+        origin = step * PERIODS * T
+        if step:
+            die.set_code(trial, test_mode=True)
+            die.set_pins(az=1)
+            die.resume(origin + AUTOZERO * T)
+        die.set_pins(az=0)
+        die.resume(origin + PERIODS * T)
+
+        time, (lead, refbuf) = die.record("search", ["v(lead)", "v(refbuf)"])
+        edges = measure.rising_edges(time, refbuf, die.supply / 2)
+        wanted = [origin + (period - 1) * T + T / 2 for period in DECIDE]
+        samples = []
+        for instant in wanted:
+            near = edges[np.abs(edges - instant) < T / 4]
+            if near.size != 1:
+                raise measure.MeasureError(f"no buffered reference edge near {instant * 1e3:.4f} ms")
+            samples.append(bool(np.interp(near[0], time, lead) > die.supply / 2))
+        leads = decide(samples)
+        print(f"step {step}: code {trial:2d}, {sum(samples)} of {len(samples)} samples lead, "
+              f"bit {bit} {'cleared' if leads else 'kept'}")
+        if not leads:
+            code = trial
+    die.set_tone(False)
+    return code
+
+
+def main():
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    die = plant.Plant(os.environ["SIGNOFF_DIR"], "trimmed")
+    try:
+        die.set_conditions(SEARCH_TEMP, SEARCH_VDD)
+        die.set_code(8, test_mode=False)
+        ratio_search = die.trim_ratio()
+        volts, freq, peak, _ = die.find_vctrl(0.9)
+        print(f"search conditions: vctrl {volts:.4f} V, replica {freq:.2f} Hz, {peak * 1e3:.1f} mV peak")
+
+        die.set_conditions(SEARCH_TEMP, SEARCH_VDD, ramp=False)
+        code = search(die, volts)
+        nearest = {}
+        for candidate in sorted({max(code - 1, 0), code, min(code + 1, 15)}):
+            die.set_code(candidate, test_mode=False)
+            nearest[candidate] = die.filter_ac()[0]
+        best = min(nearest, key=lambda c: abs(nearest[c] - plant.FREF))
+
+        die.set_conditions(temp, vdd)
+        die.set_code(code, test_mode=False)
+        volts, freq, peak, _ = die.find_vctrl(volts)
+        f0, gain, q = die.filter_ac()
+
+        die.set_conditions(SEARCH_TEMP, SEARCH_VDD)
+        die.set_code(8, test_mode=False)
+        ratio_measure = die.trim_ratio()
+    finally:
+        die.close()
+
+    print(f"code = {code}")
+    print(f"code_nearest = {best}")
+    print(f"trim_ratio_search = {ratio_search:.6f}")
+    print(f"trim_ratio_measure = {ratio_measure:.6f}")
+    print(f"vctrl_v = {volts:.4f}")
+    same_die(ratio_search, ratio_measure)
+    print(f"f0_error_pct = {100 * (f0 / plant.FREF - 1):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, SimulationError) as error:
+        print(f"trimmed: {error}")
+        sys.exit(1)

@@ -1,0 +1,192 @@
+# ----------------------------------------------------------------------------
+# plant.py    The macro with its loop opened at vctrl
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import pathlib
+
+import numpy as np
+
+from buntune import measure
+from buntune.session import Session, SimulationError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PARENTS = ["core", "biquad", "replica", "buntune"]
+
+FREF = 8000.0
+TREF = 1 / FREF
+AMPLITUDE_MIN = 0.030        # half the designed 60 mV peak, checked before any frequency
+TARGET_BAND = 2e-4           # control search ends within 0.02% of the reference
+REPLICA_START = 5e-3         # cold start to the first frequency reading
+SETTLE = 1.0e-3              # after each step of vctrl
+READ = 1.0e-3                # frequency read over the last 8 periods
+
+DECK = """\
+* buntune plant: the macro with vctrl driven by the bench
+.include {header}
+.include {netlist}
+{parents}
+
+* ---- Supply and reference current ---------------------------------------------
+vsup   vdd  0  pwl(0 0 100u {vdd})
+iiref  0    iref  pwl(0 0 100u 20n)
+
+* ---- Reference clock through its driver's impedance ----------------------------
+vref   refsrc 0  pulse(0 {vdd} {half} 1u 1u {high} {period})
+rref   refsrc ref  1k
+
+* ---- Test tone, in phase with ref, 50 kohm in each leg -----------------------------
+ecm    cm     0  vdd 0 0.5
+vtone  srcp   cm  dc 0 ac 0.5 sin(0 0 {fref} {half} 0 0)
+etonen srcn   cm  srcp cm -1
+rinp   srcp   inp  50k
+rinn   srcn   inn  50k
+
+* ---- Digital pins through 10 to 100 kohm ------------------------------------------
+{digital}
+
+* ---- Control voltage and loads ------------------------------------------------
+vctl   vctrl  0  dc 0.9
+cloadp outp   0  2p
+cloadn outn   0  2p
+
+xdut vdd 0 inp inn outp outn ref iref trim3 trim2 trim1 trim0 test_en
++    code3 code2 code1 code0 az lead refbuf vctrl iblf vco buntune_plant
+.end
+"""
+
+PINS = ["trim3", "trim2", "trim1", "trim0", "test_en", "code3", "code2", "code1", "code0", "az"]
+
+
+class Plant:
+    """One die of the macro, with vctrl forced, in one ngspice session."""
+
+    def __init__(self, folder, name):
+        self.folder = pathlib.Path(folder)
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        digital = "\n".join(
+            f"v{pin} {pin}_src 0 dc 0\nr{pin} {pin}_src {pin} {'10k' if pin.startswith(('trim', 'test')) else '100k'}"
+            for pin in PINS)
+        parents = "\n".join(f".include {ROOT / 'design' / f'{p}.spice'}" for p in PARENTS)
+        text = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                           parents=parents, vdd=self.vdd, half=TREF / 2, high=TREF / 2 - 1e-6,
+                           period=TREF, fref=FREF, digital=digital)
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text)
+        self.session = Session(deck, self.folder, self.folder / f"{name}.ngspice.log")
+        self.supply = self.vdd
+        self.pins = {pin: 0.0 for pin in PINS}
+
+    # ---- Settings ----------------------------------------------------------------
+
+    def set_conditions(self, temp, vdd, ramp=True):
+        """Temperature and supply; with ramp, every transient starts cold."""
+        start = 0 if ramp else vdd
+        self.session.send([f"option temp={temp}", f"alter @vsup[pwl] = [ 0 {start} 1e-4 {vdd} ]",
+                           f"alter @iiref[pwl] = [ 0 {2e-8 if not ramp else 0} 1e-4 2e-8 ]"])
+        self.supply = vdd
+
+    def set_pins(self, **levels):
+        lines = []
+        for pin, level in levels.items():
+            self.pins[pin] = level
+            lines.append(f"alter v{pin} dc = {level * self.supply}")
+        self.session.send(lines)
+
+    def set_code(self, code, test_mode):
+        bits = {f"{'code' if test_mode else 'trim'}{k}": (code >> k) & 1 for k in range(4)}
+        self.set_pins(test_en=1 if test_mode else 0, **bits)
+
+    def set_vctrl(self, volts):
+        self.session.send([f"alter vctl dc = {volts}"])
+
+    def set_tone(self, on):
+        peak = 0.25e-3 if on else 0.0
+        self.session.send([f"alter @vtone[sin] = [ 0 {peak} {FREF} {TREF / 2} 0 0 ]"])
+
+    # ---- Transient with stops --------------------------------------------------------
+
+    def start(self, stop, length):
+        """Start a transient that runs to `stop` and can be resumed to `length`.
+
+        It starts from the operating point at t = 0, which is all zero while the
+        supply ramps (see set_conditions).
+        """
+        self.session.send(["delete all", "save v(vco) v(xdut.rbp_p) v(xdut.rbp_n) v(lead) v(refbuf)",
+                           f"stop when time > {stop}",
+                           f"tran 0.5u {length} 0 2u"])
+        self.now = stop
+
+    def resume(self, stop):
+        self.session.send(["delete all", f"stop when time > {stop}", "resume"])
+        self.now = stop
+
+    def record(self, name, vectors):
+        table = self.session.table(name, vectors)
+        return table[:, 0], [table[:, 2 * k + 1] for k in range(len(vectors))]
+
+    def oscillation(self, start, stop):
+        """Replica amplitude (peak, differential) and VCO frequency over a window."""
+        time, (vco, rbp_p, rbp_n) = self.record("oscillation", ["v(vco)", "v(xdut.rbp_p)", "v(xdut.rbp_n)"])
+        peak = measure.amplitude(time, rbp_p - rbp_n, start, stop)
+        if peak < AMPLITUDE_MIN:
+            raise measure.MeasureError(
+                f"replica amplitude {peak * 1e3:.1f} mV peak below {AMPLITUDE_MIN * 1e3:.0f} mV "
+                f"at {stop * 1e3:.2f} ms, so no frequency is read")
+        window = time >= start
+        edges = measure.rising_edges(time[window], vco[window], self.supply / 2)
+        return peak, measure.frequency(edges, len(edges) - 1)
+
+    def find_vctrl(self, guess, step=0.1, limit=8):
+        """vctrl at which the replica oscillates at the reference, by secant steps.
+
+        The oscillator is started once from a supply ramp, as the silicon starts
+        it; each later step changes vctrl and resumes the same transient.
+        """
+        length = REPLICA_START + (limit + 1) * (SETTLE + READ)
+        self.set_vctrl(guess)
+        self.start(REPLICA_START, length)
+        points = []
+        volts = guess
+        for _ in range(limit):
+            peak, freq = self.oscillation(self.now - READ, self.now)
+            points.append((volts, freq, peak))
+            if abs(freq / FREF - 1) < TARGET_BAND:
+                return volts, freq, peak, points
+            if len(points) == 1:
+                volts = volts + step * (1 if freq < FREF else -1)
+            else:
+                (v1, f1, _), (v2, f2, _) = points[-2], points[-1]
+                if f2 == f1:
+                    raise measure.MeasureError("replica frequency does not move with vctrl")
+                volts = v2 + (FREF - f2) * (v2 - v1) / (f2 - f1)
+            volts = min(max(volts, 0.0), self.supply)
+            self.set_vctrl(volts)
+            self.resume(self.now + SETTLE + READ)
+        raise measure.MeasureError(f"no vctrl found for {FREF:.0f} Hz in {limit} steps: {points}")
+
+    # ---- Small-signal and operating point ---------------------------------------------
+
+    def filter_ac(self):
+        """f0, gain at f0 and Q of the filter from an AC sweep (source to outputs)."""
+        self.session.send(["delete all", "ac dec 400 2k 32k"])
+        table = self.session.table("filter_ac", ["v(outp)-v(outn)"], columns_each=3)
+        freq = table[:, 0]
+        return measure.bandpass(freq, table[:, 1] + 1j * table[:, 2])
+
+    def currents(self, devices):
+        """Drain currents of kit devices after an operating point."""
+        self.session.send(["op"])
+        values = []
+        for device in devices:
+            text = self.session.send([f"print {device}"])
+            found = [line for line in text.splitlines() if "=" in line]
+            if not found:
+                raise SimulationError(f"no value for {device}")
+            values.append(float(found[-1].split("=")[1]))
+        return values
+
+    def close(self):
+        self.session.close()

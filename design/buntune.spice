@@ -1,0 +1,64 @@
+* ----------------------------------------------------------------------------
+* buntune.spice    Top level: filter, tuning loop and trim
+* ----------------------------------------------------------------------------
+
+* ============================================================================
+* Plant: everything but the loop filter, so benches can drive vctrl
+* ============================================================================
+.subckt buntune_plant vdd vss inp inn outp outn ref iref trim3 trim2 trim1 trim0
++ test_en code3 code2 code1 code0 az lead refbuf vctrl iblf vco
+
+* filter and replica resonators
+xcore outp outn flpp flpn fctlbp fctllp fvbn fvpc fvcm
++     rbp_p rbp_n rlpp rlpn rctlbp rctllp rvbn rvpc rvcm vdd vss core
+xbq   inp inn outp outn ibf flpp flpn fctlbp fctllp fvbn fvpc fvcm vdd vss biquad
+xrep  rbp_p rbp_n ibr rlpp rlpn rctlbp rctllp rvbn rvpc rvcm vdd vss replica
+
+* comparators, VCO and test instances
+xcmpv rbp_p rbp_n vco ibcmpv vss vss vdd vss comparator
+xcmpt outp outn lead ibcmpt test_en az vdd vss comparator
+
+* phase detector and pump
+xpfd  ref vco up upb dn dnb refbuf vdd vss pfd
+xcp   up upb dn dnb vctrl ibcp vdd vss chargepump
+
+* control current, trim and bias
+xv2i  vctrl itot ibfixed ibtaila ibtailb vdd vss vtoi
+xtrim itot ibf ibr trim3 trim2 trim1 trim0 code3 code2 code1 code0 test_en vdd vss trim_mirror
+xbias iref ibcmpv ibcmpt ibcp iblf ibfixed ibtaila ibtailb vdd vss bias
+
+* wire loads, estimated
+cwvco  vco    vss 15f
+cwref  refbuf vss 15f
+cwup   up     vss 5f
+cwupb  upb    vss 5f
+cwdn   dn     vss 5f
+cwdnb  dnb    vss 5f
+cwctl  vctrl  vss 10f
+cwtot  itot   vss 20f
+cwibf  ibf    vss 30f
+cwibr  ibr    vss 30f
+cwlead lead   vss 10f
+.ends buntune_plant
+
+* ============================================================================
+* Macro
+* ============================================================================
+* The search logic is not in this netlist yet. Its outputs (code3..0, done and
+* the test comparator's autozero) are pulled low by nfets, which is what the
+* logic drives while test_en holds it in reset.
+.subckt buntune vdd vss inp inn outp outn ref iref trim3 trim2 trim1 trim0
++ test_en code3 code2 code1 code0 done
+
+xplant vdd vss inp inn outp outn ref iref trim3 trim2 trim1 trim0
++      test_en code3 code2 code1 code0 az lead refbuf vctrl iblf vco buntune_plant
+xlf    vctrl iblf vdd vss loopfilter
+
+* outputs of the search logic, held low
+xtie0  code0 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtie1  code1 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtie2  code2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtie3  code3 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtiez  az    vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtied  done  vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends buntune

@@ -1,0 +1,24 @@
+* ----------------------------------------------------------------------------
+* ngl_pair.spice    Cross-coupled half of the nonlinear conductance
+* ----------------------------------------------------------------------------
+.subckt ngl_pair inp inn outp outn vbn vdd vss
+
+* plain pair, gm4 input devices
+xm1a outp inp s vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1b outn inn s vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail, two units in series, about half a unit
+* Sets the small-signal negative conductance near 1.3 times Gm4.
+xmt1 s   vbn t   vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt2 t   vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* tail copy and half-current loads
+* A copy of the tail feeds a two-unit pfet diode and each load is one unit, so the
+* pair's current returns to the bp nodes exactly. Otherwise the bp common-mode
+* loop carries it with an offset, and ota_gm2's Gm moves 1.5% per mV of that.
+xmc1 d   vbn tc  vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc2 tc  vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd  d   d   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xmla outp d  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlb outn d  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends ngl_pair

@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# test_benches.py    Decisions made inside the command benches
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import pathlib
+
+import pytest
+
+from buntune.measure import MeasureError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+trimmed = load("trimmed")
+
+
+def test_majority_of_eight_samples():
+    assert trimmed.decide([True] * 5 + [False] * 3)
+    assert not trimmed.decide([False] * 5 + [True] * 3)
+    assert not trimmed.decide([True, False] * 4)
+
+
+def test_wrong_sample_count_fails():
+    with pytest.raises(MeasureError):
+        trimmed.decide([True] * 7)
+
+
+def test_equal_trim_ratios_pass():
+    trimmed.same_die(1.001234, 1.001234)
+
+
+@pytest.mark.parametrize("first, second", [(1.0012, 0.9987), (0.9987, 1.0012)])
+def test_unequal_trim_ratios_fail_in_both_orders(first, second):
+    with pytest.raises(MeasureError):
+        trimmed.same_die(first, second)
+
+
+def test_decision_samples_leave_the_autozero():
+    # two flip-flops delay each sample, so every counted sample is taken after
+    # az falls and reaches the logic before the step ends
+    assert min(trimmed.DECIDE) > trimmed.AUTOZERO
+    assert max(trimmed.DECIDE) + 2 <= trimmed.PERIODS
+    assert len(trimmed.DECIDE) == 8
