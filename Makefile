@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG := signoff/buntune.toml
 
-.PHONY: test system signoff cases pending
+.PHONY: test system signoff cases pending plots
 
 # ---- Measurement and bench tests ----------------------------------------------
 test:
@@ -25,3 +25,8 @@ pending:
 # ---- Generated test inputs ------------------------------------------------------------
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+# ---- Datasheet figures from the last sign-off run -----------------------------------
+RUNS := build/signoff/buntune/spec
+plots:
+	$(PYTHON) doc/plots.py $(RUNS)/tuned/tt $(RUNS)/system/tt

@@ -48,6 +48,10 @@ set num_threads=1
 * tune the filter itself to 8 kHz: secant on the output phase at 8 kHz
 let volts = vector(2)
 let phase = vector(2)
+let iteration = 0
+let next = 0
+let v = 0
+let k = 0
 let volts[0] = 0.8
 let volts[1] = 1.0
 let k = 0
@@ -58,8 +62,8 @@ while k < 2
   let phase[k] = cph(v(outp) - v(outn))
   let k = k + 1
 end
-let step = 0
-while step < 8
+let iteration = 0
+while iteration < 8
   let next = volts[1] - phase[1] * (volts[1] - volts[0]) / (phase[1] - phase[0])
   let volts[0] = volts[1]
   let phase[0] = phase[1]
@@ -70,7 +74,7 @@ while step < 8
   if abs(phase[1]) < 1e-4
     break
   end
-  let step = step + 1
+  let iteration = iteration + 1
 end
 let vtuned = volts[1]
 let phtuned = phase[1]
@@ -78,9 +82,9 @@ echo "tuned_vctrl_v = $&vtuned"
 echo "tuned_phase_rad = $&phtuned"
 
 noise v(outp,outn) vdiff lin 1 8k 8k
-setplot noise1
-let nv = sqrt(inoise_spectrum[0]) * 1e9
-let ov = sqrt(onoise_spectrum[0]) * 1e9
+setplot
+let nv = sqrt(inoise_spectrum) * 1e9
+let ov = sqrt(onoise_spectrum) * 1e9
 echo "output_noise_nv = $&ov"
 echo "input_noise_nv = $&nv"
 .endc

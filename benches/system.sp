@@ -12,7 +12,7 @@
 .param tref   = {1/fref}
 .param edge   = 1u
 .param vchop  = 0.5m
-.param tstop  = 25m
+
 
 * ---- Supply and reference current ---------------------------------------------
 vsup   vdd  0  pwl(0 0 100u {vdd})
@@ -43,15 +43,18 @@ cloadn outn   0  2p
 xdut vdd 0 inp inn outp outn ref iref trim3 trim2 trim1 trim0 test_en
 +    code3 code2 code1 code0 done buntune
 
+* 16 ms: lock is shown only where it holds by 14 ms, since the last 2 ms are
+* taken for the final frequency, the gain and the current.
+.option klu
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) v(xdut.vco) v(xdut.vctrl) i(vsup)
-tran 1u 25m 0 2u
+save v(outp) v(outn) v(inp) v(inn) v(xdut.xplant.rbp_p) v(xdut.xplant.rbp_n) v(xdut.vctrl) i(vsup)
+tran 1u 16m 0 2u
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
-let vco = v(xdut.vco)
+let replica = v(xdut.xplant.rbp_p) - v(xdut.xplant.rbp_n)
 let vctrl = v(xdut.vctrl)
 let isup = -i(vsup)
-wrdata system.data vout vin vco vctrl isup
+wrdata system.data vout vin replica vctrl isup
 .endc
 .end

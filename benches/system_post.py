@@ -20,11 +20,11 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     table = measure.read_wrdata(folder / "system.data", 10)
     time = table[:, 0]
-    vout, vin, vco, vctrl, isup = (table[:, k] for k in (1, 3, 5, 7, 9))
+    vout, vin, replica, vctrl, isup = (table[:, k] for k in (1, 3, 5, 7, 9))
     stop = time[-1]
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
-    edges = measure.rising_edges(time, vco, vdd / 2)
+    # the replica's sine gives cleaner crossings than the clock's slow edges
+    edges = measure.rising_edges(time, replica, 0.0)
     locked, final = measure.lock_time(edges, band=LOCK_BAND)
     vco_error = 100 * (final / FREF - 1)
     gain = measure.gain_fundamental_db(time, vin, vout, FREF, stop - WINDOW, stop)

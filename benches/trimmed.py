@@ -19,6 +19,7 @@ PERIODS = 24             # reference periods per step
 AUTOZERO = 14            # az high in periods 1 to 14 of each step
 DECIDE = range(15, 23)   # samples of periods 15 to 22 reach the logic by period 24
 T = plant.TREF
+EDGE = 1e-6              # reference edge time
 
 
 def decide(samples):
@@ -37,7 +38,12 @@ def same_die(first, second, tolerance=1e-6):
 
 
 def search(die, volts):
-    """The successive-approximation search, one continuous transient."""
+    """The successive-approximation search, one continuous transient.
+
+    The reference pin is held low so that the phase detector rests; the tone
+    keeps the phase it has against the reference, and each sample is read at
+    the instant the reference's rising edge would cross mid-rail.
+    """
     die.set_vctrl(volts)
     die.set_tone(True)
     code = 0
@@ -54,15 +60,11 @@ def search(die, volts):
         die.set_pins(az=0)
         die.resume(origin + PERIODS * T)
 
-        time, (lead, refbuf) = die.record("search", ["v(lead)", "v(refbuf)"])
-        edges = measure.rising_edges(time, refbuf, die.supply / 2)
-        wanted = [origin + (period - 1) * T + T / 2 for period in DECIDE]
+        time, (lead,) = die.record("search", ["v(lead)"])
         samples = []
-        for instant in wanted:
-            near = edges[np.abs(edges - instant) < T / 4]
-            if near.size != 1:
-                raise measure.MeasureError(f"no buffered reference edge near {instant * 1e3:.4f} ms")
-            samples.append(bool(np.interp(near[0], time, lead) > die.supply / 2))
+        for period in DECIDE:
+            instant = origin + (period - 1) * T + T / 2 + EDGE / 2
+            samples.append(bool(np.interp(instant, time, lead) > die.supply / 2))
         leads = decide(samples)
         print(f"step {step}: code {trial:2d}, {sum(samples)} of {len(samples)} samples lead, "
               f"bit {bit} {'cleared' if leads else 'kept'}")
@@ -80,6 +82,7 @@ def main():
         die.set_conditions(SEARCH_TEMP, SEARCH_VDD)
         die.set_code(8, test_mode=False)
         ratio_search = die.trim_ratio()
+        die.set_reference(False)
         volts, freq, peak, _ = die.find_vctrl(0.9)
         print(f"search conditions: vctrl {volts:.4f} V, replica {freq:.2f} Hz, {peak * 1e3:.1f} mV peak")
 

@@ -16,6 +16,7 @@ def main():
     die = plant.Plant(os.environ["SIGNOFF_DIR"], "tuned")
     try:
         die.set_code(8, test_mode=False)
+        die.set_reference(False)
         volts, freq, peak, points = die.find_vctrl(0.9)
         for step, (v, f, a) in enumerate(points):
             print(f"step {step}: vctrl {v:.4f} V, replica {f:.2f} Hz, {a * 1e3:.1f} mV peak")

@@ -18,12 +18,13 @@ FREF = 8000.0
 TREF = 1 / FREF
 AMPLITUDE_MIN = 0.030        # half the designed 60 mV peak, checked before any frequency
 TARGET_BAND = 2e-4           # control search ends within 0.02% of the reference
-REPLICA_START = 5e-3         # cold start to the first frequency reading
-SETTLE = 1.0e-3              # after each step of vctrl
-READ = 1.0e-3                # frequency read over the last 8 periods
+REPLICA_START = 4e-3         # cold start to the first frequency reading
+SETTLE = 0.5e-3              # after each step of vctrl
+READ = 0.75e-3               # frequency read over the last 6 periods
 
 DECK = """\
 * buntune plant: the macro with vctrl driven by the bench
+.option klu
 .include {header}
 .include {netlist}
 {parents}
@@ -56,6 +57,9 @@ xdut vdd 0 inp inn outp outn ref iref trim3 trim2 trim1 trim0 test_en
 .end
 """
 
+DIODES = ["@m.xdut.xbq.xbias.xmp0.msky130_fd_pr__pfet_01v8[id]",
+          "@m.xdut.xrep.xbias.xmp0.msky130_fd_pr__pfet_01v8[id]"]
+
 PINS = ["trim3", "trim2", "trim1", "trim0", "test_en", "code3", "code2", "code1", "code0", "az"]
 
 
@@ -77,6 +81,7 @@ class Plant:
         deck.write_text(text)
         self.session = Session(deck, self.folder, self.folder / f"{name}.ngspice.log")
         self.supply = self.vdd
+        self.ramp = True
         self.pins = {pin: 0.0 for pin in PINS}
 
     # ---- Settings ----------------------------------------------------------------
@@ -87,6 +92,8 @@ class Plant:
         self.session.send([f"option temp={temp}", f"alter @vsup[pwl] = [ 0 {start} 1e-4 {vdd} ]",
                            f"alter @iiref[pwl] = [ 0 {2e-8 if not ramp else 0} 1e-4 2e-8 ]"])
         self.supply = vdd
+        self.temp = temp
+        self.ramp = ramp
 
     def set_pins(self, **levels):
         lines = []
@@ -101,6 +108,11 @@ class Plant:
 
     def set_vctrl(self, volts):
         self.session.send([f"alter vctl dc = {volts}"])
+
+    def set_reference(self, on):
+        """Run or hold the reference clock; held, the detector stays idle."""
+        high = self.supply if on else 0.0
+        self.session.send([f"alter @vref[pulse] = [ 0 {high} {TREF / 2} 1e-6 1e-6 {TREF / 2 - 1e-6} {TREF} ]"])
 
     def set_tone(self, on):
         peak = 0.25e-3 if on else 0.0
@@ -135,8 +147,9 @@ class Plant:
             raise measure.MeasureError(
                 f"replica amplitude {peak * 1e3:.1f} mV peak below {AMPLITUDE_MIN * 1e3:.0f} mV "
                 f"at {stop * 1e3:.2f} ms, so no frequency is read")
+        # zero crossings of the replica's sine, finer than the clock's slow edges
         window = time >= start
-        edges = measure.rising_edges(time[window], vco[window], self.supply / 2)
+        edges = measure.rising_edges(time[window], (rbp_p - rbp_n)[window], 0.0)
         return peak, measure.frequency(edges, len(edges) - 1)
 
     def find_vctrl(self, guess, step=0.1, limit=8):
@@ -171,8 +184,11 @@ class Plant:
 
     def filter_ac(self):
         """f0, gain at f0 and Q of the filter from an AC sweep (source to outputs)."""
+        ramp = self.ramp
+        self.set_conditions(self.temp, self.supply, ramp=False)
         self.session.send(["delete all", "ac dec 400 2k 32k"])
         table = self.session.table("filter_ac", ["v(outp)-v(outn)"], columns_each=3)
+        self.set_conditions(self.temp, self.supply, ramp=ramp)
         freq = table[:, 0]
         return measure.bandpass(freq, table[:, 1] + 1j * table[:, 2])
 
@@ -187,6 +203,17 @@ class Plant:
                 raise SimulationError(f"no value for {device}")
             values.append(float(found[-1].split("=")[1]))
         return values
+
+    def trim_ratio(self):
+        """ibf/ibr from the operating point: the currents of the pfet diodes
+        that take ibf and ibr in the filter and the replica."""
+        ramp = self.ramp
+        self.set_conditions(self.temp, self.supply, ramp=False)
+        ibf, ibr = self.currents(DIODES)
+        self.set_conditions(self.temp, self.supply, ramp=ramp)
+        if ibr == 0:
+            raise SimulationError("no current in the replica's bias diode")
+        return ibf / ibr
 
     def close(self):
         self.session.close()

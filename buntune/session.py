@@ -46,7 +46,9 @@ class Session:
             if not line:
                 self.log.write("".join(output))
                 raise SimulationError("ngspice ended unexpectedly")
-            if SENTINEL in line:
+            # ngspice echoes each command line as it reads it, so only the
+            # bare sentinel, printed by the echo command itself, ends the batch
+            if line.strip() == SENTINEL:
                 break
             output.append(line)
         text = "".join(output)

@@ -1,14 +1,14 @@
 * ----------------------------------------------------------------------------
 * biquad.spice    Filter periphery around the core's filter nodes
 * ----------------------------------------------------------------------------
-.subckt biquad inp inn outp outn ibf lpp lpn ctlbp ctllp vbn vpc vcm vdd vss
+.subckt biquad inp inn outp outn ibf lpp lpn ctlbp ctlbpo ctllp vbn vpc vcm vdd vss
 
 * bias
 xbias ibf vbn vbn4 vbp vbp4 vpc vcm vdd vss gmc_bias
 
 * input and damping
 * gm1 outputs are swapped so outp is in phase with inp at resonance
-xgm1 inp inn outn outp ctlbp vbp vbn vpc vdd vss ota_gm1
+xgm1 inp inn outn outp ctlbpo vbp vbn vpc vdd vss ota_gm1
 xgm4 outp outn outp outn vbp4 vbn4 vpc vcm vdd vss ota_gm4
 
 * common-mode loops

@@ -11,7 +11,9 @@
 * filter and replica resonators
 xcore outp outn flpp flpn fctlbp fctllp fvbn fvpc fvcm
 +     rbp_p rbp_n rlpp rlpn rctlbp rctllp rvbn rvpc rvcm vdd vss core
-xbq   inp inn outp outn ibf flpp flpn fctlbp fctllp fvbn fvpc fvcm vdd vss biquad
+* gm1's loads take the bp control line through their own port (ctlbpo), so
+* the common-mode bench can open that loop at the biquad's pins.
+xbq   inp inn outp outn ibf flpp flpn fctlbp fctlbp fctllp fvbn fvpc fvcm vdd vss biquad
 xrep  rbp_p rbp_n ibr rlpp rlpn rctlbp rctllp rvbn rvpc rvcm vdd vss replica
 
 * comparators, VCO and test instances
@@ -19,7 +21,7 @@ xcmpv rbp_p rbp_n vco ibcmpv vss vss vdd vss comparator
 xcmpt outp outn lead ibcmpt test_en az vdd vss comparator
 
 * phase detector and pump
-xpfd  ref vco up upb dn dnb refbuf vdd vss pfd
+xpfd  ref vco up upb dn dnb refbuf ibcp vdd vss pfd
 xcp   up upb dn dnb vctrl ibcp vdd vss chargepump
 
 * control current, trim and bias

@@ -31,6 +31,15 @@ xmrn2  rn1    vg     rn2    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 a
 xmrn3  rn2    vg     rn3    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrn4  rn3    vg     vcm    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* power-up clamps
+* The bp nodes rise about 0.6 V above vcm at power-up, and the pseudo-resistors
+* alone would hold the pair cut off for tens of ms. These diodes conduct only past
+* about 0.3 V, so they bring gp and gn back within reach of the pair at once.
+xmkp1  vcm    vcm    gp     gp   sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkp2  gp     gp     vcm    vcm  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkn1  vcm    vcm    gn     gn   sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkn2  gn     gn     vcm    vcm  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * ---- symmetric OTA, same in both modes --------------------------------------
 * tail, 5 nA
 xmt1   tail   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -32,7 +32,7 @@ ccr2 rbpn  0 5f
 * blocks
 xcore outp outn flpp flpn fcb fcl fvbn fvpc fvcm
 + rbpp rbpn rlpp rlpn rcb rcl rvbn rvpc rvcm vdd 0 core
-xbq   inp inn outp outn ibf flpp flpn fcb fcl fvbn fvpc fvcm vdd 0 biquad
+xbq   inp inn outp outn ibf flpp flpn fcb fcb fcl fvbn fvpc fvcm vdd 0 biquad
 xrep  rbpp rbpn ibr rlpp rlpn rcb rcl rvbn rvpc rvcm vdd 0 replica
 
 .control

@@ -1,4 +1,4 @@
-* cmfb.sp    Common-mode loop phase margin, four loops
+buntune cmfb: phase margin of the four common-mode loops
 * ----------------------------------------------------------------------------
 * cmfb.sp    Common-mode loop phase margin, four loops
 * ----------------------------------------------------------------------------
@@ -6,31 +6,6 @@
 .include $ROOT/design/biquad.spice
 .include $ROOT/design/replica.spice
 
-* ============================================================================
-* Filter periphery with its bp control line split
-* ============================================================================
-* ota_gm1's loads sit on the bp control line inside biquad, so no break at the
-* biquad ports opens that loop. This copy of biquad brings the load side out as
-* ctlbpo. Keep it equal to design/biquad.spice in every other respect.
-.subckt biquad_split inp inn outp outn ibf lpp lpn ctlbp ctlbpo ctllp vbn vpc vcm vdd vss
-xbias ibf vbn vbn4 vbp vbp4 vpc vcm vdd vss gmc_bias
-xgm1  inp inn outn outp ctlbpo vbp vbn vpc vdd vss ota_gm1
-xgm4  outp outn outp outn vbp4 vbn4 vpc vcm vdd vss ota_gm4
-xcmbp outp outn vcm ctlbp vbn vdd vss cmfb
-xcmlp lpp lpn vcm ctllp vbn vdd vss cmfb
-cwop outp vss 20f
-cwon outn vss 20f
-cwlp lpp  vss 15f
-cwln lpn  vss 15f
-cwcb ctlbp vss 10f
-cwcl ctllp vss 10f
-cwbn vbn  vss 10f
-cwb4 vbn4 vss 10f
-cwbp vbp  vss 10f
-cwp4 vbp4 vss 10f
-cwpc vpc  vss 10f
-cwcm vcm  vss 10f
-.ends biquad_split
 
 .param ib  = 80n
 .param a1  = 0
@@ -59,7 +34,7 @@ ccr2 rbpn 0 5f
 * blocks, each ctl net cut between its cmfb (c) and its loads (o)
 xcore outp outn flpp flpn fbo flo fvbn fvpc fvcm
 + rbpp rbpn rlpp rlpn rbo rlo rvbn rvpc rvcm vdd 0 core
-xbq   inp inn outp outn ibf flpp flpn fbc fbo flc fvbn fvpc fvcm vdd 0 biquad_split
+xbq   inp inn outp outn ibf flpp flpn fbc fbo flc fvbn fvpc fvcm vdd 0 biquad
 xrep  rbpp rbpn ibr rlpp rlpn rbc rlc rvbn rvpc rvcm vdd 0 replica
 
 * loop breaks

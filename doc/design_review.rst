@@ -1,0 +1,181 @@
+=========================
+buntune design review
+=========================
+
+1. Review of the plan
+=====================
+
+The plan was read against the specification by reviewers who had no part in it, each hunting one kind of
+failure (ordinary operation, limits and mode changes, budgets), and a second reading later added four cases.
+Every fault below was worked by hand from the plan's numbers. The table gives the failing case, its severity,
+the fix, the test or run that covers it and its status in the first transistor-level circuit. Figures are
+from the schematic, from the runs named in section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - The test comparator at its 20 nA clock-mode bias needs 3 to 30 us to swing, so the search settles with
+       f0 1.2% to 10% high.
+     - high
+     - A fast path of a few uA, in test mode only, behind the same input stage.
+     - ``benches/blocks/comparator_test.sp``; the trimmed bench compares its code with the code whose AC f0
+       is nearest 8 kHz.
+     - Delay met without mismatch, missed on one of three mismatch samples (section 2).
+   * - 2
+     - gm2's input offset holds the bp node several mV off, and each mV moves the decision by 0.2% of f0.
+     - high
+     - AC coupling ahead of both comparators, and autozero of the test path while ``az`` is high.
+     - Mismatch run of biquad and test comparator; the trimmed mismatch row.
+     - Residual offset missed (section 2); bp DC offset not run yet.
+   * - 3
+     - A plain weak-inversion V-to-I gives about 60 kHz/V and an unstable loop when cold.
+     - high
+     - Degenerated pair for about 15 kHz/V, pump sized at the largest K_osc.
+     - ``benches/blocks/vtoi.sp`` at three corners; system cold start at ss_cold.
+     - K_osc within 9 to 21 kHz/V at three corners.
+   * - 4
+     - At the first tails the replica's swing compresses Gm by 0.7%.
+     - medium
+     - Linear range set to +-100 mV; midpoint-sunk degeneration (section 3).
+     - ota_gm2 DC sweep at three corners; ``system.idd_ua``.
+     - Flat within 0.25% at tt, 2.25% at ss_cold, 1.55% at ff_hot.
+   * - 5
+     - A conductance on lp and the integrators' excess phase raise the gain; a mirror in gm2's path could
+       make the filter oscillate.
+     - medium
+     - Outputs at the pair's drains with current-source loads; cascodes on every output.
+     - ota_gm2 AC phase at three corners; ``tuned.gain_db`` and ``tuned.q``.
+     - Excess phase 0.5 to 0.7 mrad.
+   * - 6
+     - Units matched only to 3.2% make the 7-to-8 step uneven by 12% of a step.
+     - medium
+     - Every unit a separate W=5 L=20 nfet (100 um2).
+     - Mismatch run of the trim mirror at codes 7 and 8; the model's trimmed spread.
+     - Ratio sigma 0.15%, 7-to-8 step within 6% on 8 samples. Model not built.
+   * - 7
+     - Separate decks for replica and filter simulate two dies and count the mismatch twice.
+     - medium
+     - One top netlist and seed in one ngspice session per run.
+     - The trimmed bench reads the trim mirror ratio at code 8 at the start and at the end of its run and
+       stops unless they are equal (``tests/test_benches.py`` checks the comparison).
+     - Done.
+   * - 8
+     - From an operating point nothing starts a symmetric replica.
+     - medium
+     - A start-up kick inside the replica (``xkick``, a MIM from vdd to one bp side), and an amplitude check of
+       30 mV before any frequency is read.
+     - ``tests/test_kick.py`` runs the tuned bench on a copy without the kick and expects the amplitude
+       check to fail.
+     - Done.
+   * - 9
+     - The CI time was underestimated.
+     - medium
+     - The four search steps run as one transient; timed runs recorded in the README.
+     - Timed CI run.
+     - Over the 30 minute aim (README).
+   * - 10
+     - The gain of a chopped square read peak to peak is 2.1 dB high.
+     - low
+     - Gain on the 8 kHz fundamental of input and output.
+     - ``tests/test_measure.py``: 1 mVpp square through a gain-100 biquad gives 40.0 +- 0.1 dB.
+     - Done.
+   * - 11
+     - With per-side output current the plan's values give 15.9 kHz.
+     - low
+     - Gm is the differential output current over the differential input voltage.
+     - ``tuned.f0_error_pct`` at tt.
+     - Done.
+   * - R1
+     - A loop stuck at the end of its range reports a quick lock to its own final frequency and a passing gain.
+     - high
+     - The system bench prints no lock time unless the mean frequency of the last 2 ms equals the reference
+       within 0.1%; the command benches print the vctrl they need.
+     - Rows ``loop_on_reference``, ``tuned_vctrl_in_pump_range`` and ``trimmed_vctrl_in_pump_range``.
+     - Done.
+   * - R2
+     - A search started before the coupling capacitors settle after power-up fuses a wrong code.
+     - high
+     - The coupling corner has a lower bound (6.0 to 8.7 Hz over the corners, so the longest time constant is
+       about 27 ms). The tester waits five time constants after power-up before raising test_en.
+     - A search from a supply ramp with that wait.
+     - Open: the trimmed bench starts from an operating point.
+   * - R3
+     - Nothing tells the test comparator when to autozero, and the synchronizer delays each sample by two
+       periods.
+     - high
+     - The comparator has an ``az`` input. The search logic drives it high in periods 1 to 14 of each step and
+       counts the samples of periods 15 to 22, which reach it by period 24.
+     - ``tests/test_benches.py`` checks the sample window; the trimmed bench drives ``az`` with that timing.
+     - Comparator and bench done; the logic is not built.
+   * - R4
+     - The model's trimmed row can find its code with corner parameters and so hide the drift.
+     - medium
+     - The model takes block parameters at 27 C and 1.8 V and at the corner, searches with the first set,
+       evaluates with the second and prints the largest magnitude.
+     - The model bench.
+     - Not built.
+
+2. First-cut figures
+====================
+
+The block figures below come from the block benches in ``benches/blocks`` and from the designers' own sweeps,
+on the schematic. They are recorded met or not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (schematic)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Test comparator delay, 50 mV peak, no mismatch
+     - 112 ns
+     - 123 ns
+     - 80 ns
+   * - Test comparator offset after autozero, three mismatch samples
+     - -0.82, +0.43, +4.5 mV
+     - not run
+     - not run
+   * - K_osc at itot = 80 nA (``blk_vtoi``)
+     - 17.7 kHz/V
+     - 18.7 kHz/V
+     - 14.2 kHz/V
+   * - ota_gm2 Gm flatness over +-100 mV
+     - +0.02 / -0.25%
+     - +2.25%
+     - -1.55%
+   * - ota_gm2 excess phase at 8 kHz
+     - 0.57 mrad
+     - 0.47 mrad
+     - 0.65 mrad
+   * - Trim unit, gate area
+     - W=5 L=20, 100 um2
+     -
+     -
+   * - Trim ratio at code 8, sigma over 8 samples
+     - 0.153%
+     - not run
+     - not run
+
+The bp DC offset of a mismatch sample was not run.
+
+3. Design changes made by the review of the first circuit
+=========================================================
+
+Running the whole circuit exposed faults that the plan's review did not cover. Each has a note in
+``doc/failures``; the larger ones are these.
+
+- The degeneration device of ota_gm2 sat at VDS = 0, where the kit's model gives Gm a cusp of 1% per 10 mV.
+  The filter's AC saw the cusp's bottom and the oscillating replica its average, so the replica ran 3.2%
+  above the filter. Two degeneration devices to a midpoint sink remove the cusp.
+- The comparators' inputs stayed out of range for tens of ms after power-up, so the VCO clock stopped.
+- The detector's latch sequence was lost between time steps of a long transient, so the loop hunted.
