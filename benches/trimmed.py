@@ -29,8 +29,12 @@ def decide(samples):
     return sum(samples) > len(samples) / 2
 
 
-def same_die(first, second, tolerance=1e-6):
-    """The trim ratio at code 8 read in two parts of one run must be equal."""
+def same_die(first, second, tolerance=1e-4):
+    """The trim ratio at code 8 read in two parts of one run must be equal.
+
+    Two operating points of one die agree to about 1e-5 (the solver's
+    tolerance); two dies differ by the ratio's mismatch, sigma about 0.15%.
+    """
     if abs(first / second - 1) > tolerance:
         raise measure.MeasureError(
             f"trim ratio at code 8 differs between parts of the run ({first:.6f}, {second:.6f}): "

@@ -18,7 +18,7 @@ FREF = 8000.0
 TREF = 1 / FREF
 AMPLITUDE_MIN = 0.030        # half the designed 60 mV peak, checked before any frequency
 TARGET_BAND = 2e-4           # control search ends within 0.02% of the reference
-REPLICA_START = 4e-3         # cold start to the first frequency reading
+REPLICA_START = 3e-3         # cold start to the first frequency reading
 SETTLE = 0.5e-3              # after each step of vctrl
 READ = 0.75e-3               # frequency read over the last 6 periods
 

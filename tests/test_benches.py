@@ -35,6 +35,7 @@ def test_wrong_sample_count_fails():
 
 def test_equal_trim_ratios_pass():
     trimmed.same_die(1.001234, 1.001234)
+    trimmed.same_die(1.000167, 1.000157)
 
 
 @pytest.mark.parametrize("first, second", [(1.0012, 0.9987), (0.9987, 1.0012)])
