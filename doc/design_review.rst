@@ -179,3 +179,6 @@ Running the whole circuit exposed faults that the plan's review did not cover. E
   above the filter. Two degeneration devices to a midpoint sink remove the cusp.
 - The comparators' inputs stayed out of range for tens of ms after power-up, so the VCO clock stopped.
 - The detector's latch sequence was lost between time steps of a long transient, so the loop hunted.
+- The trimmed bench's mismatch samples showed a filter-to-replica error of about +19% and -13% before trim on
+  two of four dies, far beyond the plan's +-2% and the trim's +-10% range. The search itself found the nearest
+  code on every sample. The small weak-inversion devices that set Gm are the likely cause (``core-mismatch``).

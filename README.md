@@ -41,7 +41,34 @@ The macro has the following pins.
 
 ## 3. Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no block is drawn yet). The corners are tt (1.8 V, 27 C), ss_cold
+(ss, 1.7 V, 0 C, high R and C) and ff_hot (ff, 1.9 V, 70 C, low R and C). "Sign-off run" is the bench as
+`signoff run signoff/buntune.toml` runs it (run folder `build/signoff/buntune/spec/BENCH/CORNER`), and
+"sim" is `signoff sim signoff/buntune.toml BENCH --corner CORNER`.
+
+| Row (limit) | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| Whole circuit, gain on the 8 kHz fundamental (40 +- 1.5 dB) | SYS_GAIN_TT | SYS_GAIN_SS | SYS_GAIN_FF | system, sim |
+| Lock from cold start (at most 15 ms) | SYS_LOCK_TT | SYS_LOCK_SS | SYS_LOCK_FF | system, sim |
+| Supply current, locked (at most 4 uA) | SYS_IDD_TT | | | system, sim |
+| VCO against the reference, last 2 ms (within 0.1%) | SYS_VCO_TT | SYS_VCO_SS | SYS_VCO_FF | system, sim |
+| Tuned f0 error, code 8 (within 4%) | +0.227% | -0.001% | +0.168% | tuned, sign-off run |
+| Tuned gain at resonance (40 +- 1.5 dB) | 39.93 dB | 40.53 dB | 39.43 dB | tuned, sign-off run |
+| Tuned Q | 4.95 | 4.89 | 5.02 | tuned, sign-off run |
+| vctrl for 8 kHz, code 8 (pump range 0.3 to 1.4 V) | 0.933 V | 0.940 V | 0.941 V | tuned, sign-off run |
+| Trimmed f0 error (within 1.5%) | +0.226%, code 8 | TRIM_SS | TRIM_FF | trimmed, sign-off run and sim |
+| Trimmed f0 error, mismatch at 0 C (within 1.5%) | -0.43%, +9.10%, -4.26%, +2.33% (samples 1 to 4) | | | trimmed, sign-off run |
+| CMFB phase margin, worst of four loops (at least 45 deg) | 69.2 deg | 69.1 deg | 70.0 deg | cmfb, sim |
+| Input-referred noise at 8 kHz, .noise estimate (at most 150 nV/rtHz) | 333 uV/rtHz, under investigation | | | noise, sim |
+
+The replica oscillates at 88 mV peak at tt (94 mV at ss_cold, 86 mV at ff_hot), above the designed 60 mV.
+The trimmed mismatch samples found the nearest code each time, but the untrimmed filter-to-replica error of
+those dies exceeds the trim range (`doc/failures/core-mismatch.md`). The mismatch samples at 70 C and the
+fifth sample at 0 C were stopped before they finished in the sign-off run named above.
+
+A run at one corner takes, on one core of this machine: system 53 minutes at tt (16 ms of transient), tuned 2
+to 20 minutes, trimmed 12 minutes at tt and longer at the other corners, noise and cmfb under a minute. A
+whole `signoff run` (22 bench runs, up to 8 at once) therefore takes well over the 30 minutes aimed at.
 
 ## 4. Use
 

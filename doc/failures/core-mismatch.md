@@ -1,0 +1,10 @@
+# core: filter-to-replica mismatch far beyond the trim range
+
+The trimmed bench's mismatch samples (tt process at 0 C, fixed seeds) found the nearest code on every sample,
+yet two of four samples ended at a rail of the trim: sample 2 at code 0 with +9.1% left, sample 3 at code 15
+with -4.3% left. The untrimmed error on those dies is therefore about +19% and -13%, against the plan's
++-2% at 3 sigma. The likely cause is the small devices whose Gm sets f0: the weak-inversion degeneration
+devices of ota_gm2 are W=1.4 L=8 (11 um2) and the tail units W=2 L=8, so a millivolt of threshold mismatch
+moves each OTA's Gm by several percent, and four OTAs add up. The fix is to scale the gm2 devices and tail
+units up in area by an order of magnitude (common-centroid in the drawn core) and to check the ratio with a
+mismatch run of core alone; it is not done in the first circuit, so the mismatch row stays open.
