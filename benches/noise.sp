@@ -87,5 +87,6 @@ let nv = sqrt(inoise_spectrum) * 1e9
 let ov = sqrt(onoise_spectrum) * 1e9
 echo "output_noise_nv = $&ov"
 echo "input_noise_nv = $&nv"
+echo "input_noise_nv is an estimate from .noise: the clocked blocks add no noise in it"
 .endc
 .end

@@ -14,6 +14,7 @@ FREF = 8000.0
 WINDOW = 2e-3           # gain and current are taken over the last 2 ms
 LOCK_BAND = 0.005       # lock: every period within 0.5% of the final frequency
 REF_BAND = 0.001        # the final frequency must equal the reference within 0.1%
+AMPLITUDE_MIN = 0.030   # half the designed replica amplitude, checked before any frequency
 
 
 def main():
@@ -22,6 +23,13 @@ def main():
     time = table[:, 0]
     vout, vin, replica, vctrl, isup = (table[:, k] for k in (1, 3, 5, 7, 9))
     stop = time[-1]
+
+    peak = measure.amplitude(time, replica, stop - WINDOW, stop)
+    if peak < AMPLITUDE_MIN:
+        print(f"replica amplitude {peak * 1e3:.1f} mV peak below {AMPLITUDE_MIN * 1e3:.0f} mV, "
+              "so no frequency is read")
+        return 1
+    print(f"replica_peak_mv = {peak * 1e3:.2f}")
 
     # the replica's sine gives cleaner crossings than the clock's slow edges
     edges = measure.rising_edges(time, replica, 0.0)
