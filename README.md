@@ -48,15 +48,15 @@ All figures below are from the schematic (no block is drawn yet). The corners ar
 
 | Row (limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| Whole circuit, gain on the 8 kHz fundamental (40 +- 1.5 dB) | SYS_GAIN_TT | SYS_GAIN_SS | SYS_GAIN_FF | system, sim |
-| Lock from cold start (at most 15 ms) | SYS_LOCK_TT | SYS_LOCK_SS | SYS_LOCK_FF | system, sim |
-| Supply current, locked (at most 4 uA) | SYS_IDD_TT | | | system, sim |
-| VCO against the reference, last 2 ms (within 0.1%) | SYS_VCO_TT | SYS_VCO_SS | SYS_VCO_FF | system, sim |
+| Whole circuit, gain on the 8 kHz fundamental (40 +- 1.5 dB) | 39.91 dB | no lock | not finished in 70 min | system, sim |
+| Lock from cold start (at most 15 ms) | 11.26 ms | no lock (vctrl at 1.69 V, replica at 9.81 kHz) | not finished in 70 min | system, sim |
+| Supply current, locked (at most 4 uA) | 3.07 uA | | | system, sim |
+| VCO against the reference, last 2 ms (within 0.1%) | +0.001% | +22.6% | not finished in 70 min | system, sim |
 | Tuned f0 error, code 8 (within 4%) | +0.227% | -0.001% | +0.168% | tuned, sign-off run |
 | Tuned gain at resonance (40 +- 1.5 dB) | 39.93 dB | 40.53 dB | 39.43 dB | tuned, sign-off run |
 | Tuned Q | 4.95 | 4.89 | 5.02 | tuned, sign-off run |
 | vctrl for 8 kHz, code 8 (pump range 0.3 to 1.4 V) | 0.933 V | 0.940 V | 0.941 V | tuned, sign-off run |
-| Trimmed f0 error (within 1.5%) | +0.226%, code 8 | TRIM_SS | TRIM_FF | trimmed, sign-off run and sim |
+| Trimmed f0 error (within 1.5%) | +0.226%, code 8 | no result: the run stalls in its first transient | +0.164%, code 8 | trimmed, sign-off run (tt), sim (ss_cold, ff_hot) |
 | Trimmed f0 error, mismatch at 0 C (within 1.5%) | -0.43%, +9.10%, -4.26%, +2.33% (samples 1 to 4) | | | trimmed, sign-off run |
 | CMFB phase margin, worst of four loops (at least 45 deg) | 69.2 deg | 69.1 deg | 70.0 deg | cmfb, sim |
 | Input-referred noise at 8 kHz, .noise estimate (at most 150 nV/rtHz) | 333 uV/rtHz, under investigation | | | noise, sim |
@@ -66,7 +66,13 @@ The trimmed mismatch samples found the nearest code each time, but the untrimmed
 those dies exceeds the trim range (`doc/failures/core-mismatch.md`). The mismatch samples at 70 C and the
 fifth sample at 0 C were stopped before they finished in the sign-off run named above.
 
-A run at one corner takes, on one core of this machine: system 53 minutes at tt (16 ms of transient), tuned 2
+The two figures below were written by `doc/plots.py` (`make plots`) from the tuned run at tt of the sign-off run named above and from the system sim at tt. The loop hunts for about 9 ms before it settles, a sign of the loop filter's slew-limited resistor (`doc/failures/loopfilter-slew-limit.md`).
+
+![Filter response at code 8, tt](doc/figures/filter_response.png)
+
+![Cold start at tt](doc/figures/cold_start.png)
+
+A run at one corner takes, on one core of this machine: system 53 to 70 minutes at tt (16 ms of transient), tuned 2
 to 20 minutes, trimmed 12 minutes at tt and longer at the other corners, noise and cmfb under a minute. A
 whole `signoff run` (22 bench runs, up to 8 at once) therefore takes well over the 30 minutes aimed at.
 
