@@ -126,8 +126,11 @@ from the schematic, from the runs named in section 2.
 2. First-cut figures
 ====================
 
-The block figures below come from the block benches in ``benches/blocks`` and from the designers' own sweeps,
-on the schematic. They are recorded met or not.
+The block figures below are from the schematic, recorded met or not. The comparator figures come from
+``benches/blocks/comparator_test.sp`` (delay) and from three hand mismatch runs of that fixture (offset); K_osc
+from ``benches/blocks/vtoi.sp``; the ota_gm2 figures from DC and AC sweeps of ota_gm2 alone at 80 nA of ibf
+(hand runs, not committed); the trim figures from ``benches/blocks/trim_mirror.sp`` with
+``signoff sim --samples 8`` at tt. Each was run once with ``signoff sim`` or plain ngspice at the corner named.
 
 .. list-table::
    :header-rows: 1
