@@ -81,10 +81,12 @@ let phtuned = phase[1]
 echo "tuned_vctrl_v = $&vtuned"
 echo "tuned_phase_rad = $&phtuned"
 
+* ---- Noise method (tests/test_noise.py runs these lines on a known network) ----------
+* inoise_spectrum and onoise_spectrum are densities in V/rtHz already: no root is taken.
 noise v(outp,outn) vdiff lin 1 8k 8k
 setplot
-let nv = sqrt(inoise_spectrum) * 1e9
-let ov = sqrt(onoise_spectrum) * 1e9
+let nv = inoise_spectrum * 1e9
+let ov = onoise_spectrum * 1e9
 echo "output_noise_nv = $&ov"
 echo "input_noise_nv = $&nv"
 echo "input_noise_nv is an estimate from .noise: the clocked blocks add no noise in it"

@@ -59,7 +59,7 @@ All figures below are from the schematic (no block is drawn yet). The corners ar
 | Trimmed f0 error (within 1.5%) | +0.226%, code 8 | no result: the run stalls in its first transient | +0.164%, code 8 | trimmed, sign-off run (tt), sim (ss_cold, ff_hot) |
 | Trimmed f0 error, mismatch at 0 C (within 1.5%) | -0.43%, +9.10%, -4.26%, +2.33% (samples 1 to 4) | | | trimmed, sign-off run |
 | CMFB phase margin, worst of four loops (at least 45 deg) | 69.2 deg | 69.1 deg | 70.0 deg | cmfb, sim |
-| Input-referred noise at 8 kHz, .noise estimate (at most 150 nV/rtHz) | 333 uV/rtHz, under investigation | | | noise, sim |
+| Input-referred noise at 8 kHz, .noise estimate (at most 150 nV/rtHz; stretch 100) | 111.1 nV/rtHz | (tt only) | (tt only) | noise, sim |
 
 The replica oscillates at 88 mV peak at tt (94 mV at ss_cold, 86 mV at ff_hot), above the designed 60 mV.
 The trimmed mismatch samples found the nearest code each time, but the untrimmed filter-to-replica error of
