@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------------
-# test_noise.py    The noise deck's method on a network of known noise
+# test_noise.py    The noise deck's method on a known resistor
 # ----------------------------------------------------------------------------
-# The lines of benches/noise.sp from its "Noise method" marker to .endc run here
-# on a 50 kohm resistor in the positive leg, whose density at 27 C is
-# sqrt(4 k T R) = 28.79 nV/rtHz at the output and, at unit gain, at the input.
 
 import math
 import pathlib
@@ -19,6 +16,7 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 27.0 + 273.15
 EXPECTED_NV = math.sqrt(4 * BOLTZMANN * KELVIN * 50e3) * 1e9
 
+# 50 kohm at 27 C: sqrt(4 k T R) = 28.79 nV/rtHz at the output and, at unit gain, at the input
 NETWORK = """* known network: 50 kohm in the positive leg, unit gain
 vcm    srcn  0     0
 vdiff  srcp  srcn  dc 0 ac 1
