@@ -80,7 +80,7 @@ from the schematic, from the runs named in section 2.
      - medium
      - The four search steps run as one transient; timed runs recorded in the README.
      - Timed CI run.
-     - Over the 30 minute aim (README).
+     - A clean-clone ``.ci/run`` took 38 minutes on 8 cores, over the 30 minute aim (README section 3).
    * - 10
      - The gain of a chopped square read peak to peak is 2.1 dB high.
      - low
