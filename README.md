@@ -85,7 +85,8 @@ The whole `.ci/run` named above took 38 minutes (2274 s) on 8 cores, of which `s
 the 30 minutes aimed at. Its runs took, by the times of their run folders: system 25 minutes at tt, 20 at
 ff_hot and 7 at ss_cold (where the post stops early); trimmed 5 minutes at tt, 9 to 23 minutes on the
 mismatch samples, 12 and 16 minutes at ff_hot and ss_cold; tuned 1 to 8 minutes; noise 24 s; cmfb 3 s. The
-runs add up to about 210 CPU minutes, so a 2-core machine would need about two hours.
+runs add up to about 210 CPU minutes, so a 2-core machine would need about two hours. A second clean-clone
+run, of commit 3587114 (the same circuits and benches), printed the same figures and took 46 minutes (2738 s).
 
 ## 4. Use
 
