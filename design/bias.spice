@@ -11,7 +11,7 @@
 xdiode1    ref_drain ref_drain vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdiode2    ref_drain ref_drain vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * W=2 L=1 per 10 nA: deep weak inversion, small VGS
-xdiodecas  iref iref ref_drain vss      sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xdiodecas  iref iref ref_drain vss      sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- Block biases, 10 nA each ----------------------------------------------
 xcmpv      cmpv_drain ref_drain vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -28,7 +28,7 @@ xfixed1    fixed_drain ref_drain vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.1
 xfixed2    fixed_drain ref_drain vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfixed3    fixed_drain ref_drain vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfixed4    fixed_drain ref_drain vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfixedcas  ib_fixed iref fixed_drain vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xfixedcas  ib_fixed iref fixed_drain vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- V-to-I split tail, 40 nA per side --------------------------------------
 * No cascode: the pair's sources sit at 0.2 to 0.6 V, close to the diode's own VDS.

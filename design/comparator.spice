@@ -13,7 +13,7 @@ xmb4   ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58
 
 * input level and resistor gate, about 0.1 nA
 xmb5   vg     ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmb6   vg     vg     vcm    vss  sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10
+xmb6   vg     vg     vcm    vss  sky130_fd_pr__nfet_01v8 w=80 l=16 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * L=8: lifts vcm near 0.5 V for the pfet pairs
 xmb7   vcm    vcm    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

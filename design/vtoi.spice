@@ -31,8 +31,14 @@ xfollowsrc deg_gate ib_fixed vdd vdd  sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as
 * The diode carries the pair's vctrl-side current plus the fixed 40 nA sunk by bias
 * on the same node, and the copy sources their sum into trim_mirror.
 * W/L=20: low VSG leaves the input device in saturation up to vctrl=1.35 V at 1.7 V
-xfold      ib_fixed ib_fixed vdd vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
-xcopy      itot     ib_fixed vdd vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
+xfold_1    ib_fixed ib_fixed vdd vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfold_2    ib_fixed ib_fixed vdd vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfold_3    ib_fixed ib_fixed vdd vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfold_4    ib_fixed ib_fixed vdd vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcopy_1    itot     ib_fixed vdd vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcopy_2    itot     ib_fixed vdd vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcopy_3    itot     ib_fixed vdd vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcopy_4    itot     ib_fixed vdd vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---- Reference at vdd/2 ----------------------------------------------------
 * Two equal diodes, each of two L=16 devices in series with every body on its own

@@ -10,8 +10,12 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 def unit(name, d):
     return f"x{name:<10} {d:<8} indrain vss vss  {NFET} {geo}"
-CAS = "w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-SW = "w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+def cascode(units):
+    w = 2 * units
+    return f"w={w} l=1 ad={0.29*w:g} as={0.29*w:g} pd={2*w+0.58:g} ps={2*w+0.58:g}"
+def switch(units):
+    w = units
+    return f"w={w} l=2 ad={0.29*w:g} as={0.29*w:g} pd={2*w+0.58:g} ps={2*w+0.58:g}"
 out = []
 p = out.append
 p("* ----------------------------------------------------------------------------")
@@ -28,20 +32,20 @@ for i in range(80):
 p("")
 p("* The input cascode sets itot one VGS above indrain, and every output cascode copies it,")
 p("* so each unit runs at the diode's own VDS. Without it DIBL made ibr 10% above itot.")
-p(f"xincas      itot     itot indrain vss  {NFET} {CAS} m=80")
+p(f"xincas      itot     itot indrain vss  {NFET} {cascode(80)}")
 p("")
 p("* ---- Replica output, 80 units ----------------------------------------------")
 for i in range(80):
     p(unit(f"rep{i}", "repdrain"))
-p("* cascode and switch width per unit as in the filter path")
-p(f"xrepcas     repcas   itot repdrain vss  {NFET} {CAS} m=80")
-p(f"xrepsw      ibr      vdd repcas vss  {NFET} {SW} m=80")
+p("* cascode and switch width per unit as in the filter path, one device each")
+p(f"xrepcas     repcas   itot repdrain vss  {NFET} {cascode(80)}")
+p(f"xrepsw      ibr      vdd repcas vss  {NFET} {switch(80)}")
 p("")
 p("* ---- Filter output, 72 units --------------------------------------------------")
 for i in range(71):
     p(unit(f"fix{i}", "fixdrain"))
-p(f"xfixcas     fixcas   itot fixdrain vss  {NFET} {CAS} m=71")
-p(f"xfixsw      ibf      vdd fixcas vss  {NFET} {SW} m=72")
+p(f"xfixcas     fixcas   itot fixdrain vss  {NFET} {cascode(71)}")
+p(f"xfixsw      ibf      vdd fixcas vss  {NFET} {switch(72)}")
 p("")
 p("* ---- Split unit ------------------------------------------------------------")
 p("* One unit feeds two equal cascodes, so each carries exactly half a unit.")
@@ -59,8 +63,8 @@ for bit in range(4):
     p(f"* bit {bit}, {n} unit{'s' if n > 1 else ''}")
     for k in range(n):
         p(unit(f"bit{bit}u{k}", f"drain{bit}"))
-    p(f"xbitcas{bit}    cas{bit}     itot drain{bit} vss  {NFET} {CAS} m={n}")
-    p(f"xbitsw{bit}     ibf      sel{bit} cas{bit} vss  {NFET} {SW} m={n}")
+    p(f"xbitcas{bit}    cas{bit}     itot drain{bit} vss  {NFET} {cascode(n)}")
+    p(f"xbitsw{bit}     ibf      sel{bit} cas{bit} vss  {NFET} {switch(n)}")
     p("")
 p("* ---- Code select -------------------------------------------------------------")
 p("* L=0.5 on the logic: static CMOS, leakage only")
