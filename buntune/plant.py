@@ -57,8 +57,11 @@ xdut vdd 0 inp inn outp outn ref iref trim3 trim2 trim1 trim0 test_en
 .end
 """
 
-DIODES = ["@m.xdut.xbq.xbias.xmp0.msky130_fd_pr__pfet_01v8[id]",
-          "@m.xdut.xrep.xbias.xmp0.msky130_fd_pr__pfet_01v8[id]"]
+# the eleven units of each gmc_bias input diode, filter then replica
+DIODE_UNITS = 11
+DIODES = [[f"@m.xdut.{block}.xbias.xmp0_{unit}.msky130_fd_pr__pfet_01v8[id]"
+           for unit in range(1, DIODE_UNITS + 1)]
+          for block in ("xbq", "xrep")]
 
 PINS = ["trim3", "trim2", "trim1", "trim0", "test_en", "code3", "code2", "code1", "code0", "az"]
 
@@ -209,7 +212,8 @@ class Plant:
         that take ibf and ibr in the filter and the replica."""
         ramp = self.ramp
         self.set_conditions(self.temp, self.supply, ramp=False)
-        ibf, ibr = self.currents(DIODES)
+        currents = self.currents(DIODES[0] + DIODES[1])
+        ibf, ibr = sum(currents[:DIODE_UNITS]), sum(currents[DIODE_UNITS:])
         self.set_conditions(self.temp, self.supply, ramp=ramp)
         if ibr == 0:
             raise SimulationError("no current in the replica's bias diode")
