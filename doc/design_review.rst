@@ -80,7 +80,7 @@ from the schematic, from the runs named in section 2.
      - medium
      - The four search steps run as one transient; timed runs recorded in the README.
      - Timed CI run.
-     - A clean-clone ``.ci/run`` took 38 minutes on 8 cores, over the 30 minute aim (README section 3).
+     - A clean-clone ``.ci/run`` took 77 minutes on 8 cores, over the 30 minute aim (README section 3).
    * - 10
      - The gain of a chopped square read peak to peak is 2.1 dB high.
      - low
@@ -184,4 +184,6 @@ Running the whole circuit exposed faults that the plan's review did not cover. E
 - The detector's latch sequence was lost between time steps of a long transient, so the loop hunted.
 - The trimmed bench's mismatch samples showed a filter-to-replica error of about +19% and -13% before trim on
   two of four dies, far beyond the plan's +-2% and the trim's +-10% range. The search itself found the nearest
-  code on every sample. The small weak-inversion devices that set Gm are the likely cause (``core-mismatch``).
+  code on every sample. The cause was the kit's m=N instances, whose copies share one mismatch draw. With
+  every current-setting unit a device of its own, all ten samples meet the row (``core-mismatch``,
+  ``kit-multiplier``).

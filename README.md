@@ -42,51 +42,51 @@ The macro has the following pins.
 ## 3. Results
 
 All figures below are from the schematic (no block is drawn yet) and come from one run of `.ci/run` on a clean
-clone of commit e4012cd with an empty HOME, on 8 cores, which ended SIGNOFF OPEN with 9 of 20 items passed
+clone of commit 29332c0 with an empty HOME, on 8 cores, which ended SIGNOFF OPEN with 10 of 20 items passed
 (run folders `build/signoff/buntune/spec/BENCH/CORNER`). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
 0 C, high R and C) and ff_hot (ff, 1.9 V, 70 C, low R and C).
 
 | Row (limit) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Whole circuit, gain on the 8 kHz fundamental (40 +- 1.5 dB) | 39.91 dB | no lock (33.66 dB) | 39.42 dB | system |
-| Lock from cold start (at most 15 ms) | 11.26 ms | no lock | 11.14 ms | system |
-| VCO against the reference, last 2 ms (within 0.1%) | +0.001% | +22.59% (vctrl at 1.69 V) | +0.044% | system |
-| Supply current, locked (at most 4 uA) | 3.07 uA | (tt only) | (tt only) | system |
-| Tuned f0 error, code 8 (within 4%) | +0.227% | -0.001% | +0.168% | tuned |
-| Tuned gain at resonance (40 +- 1.5 dB) | 39.93 dB | 40.53 dB | 39.43 dB | tuned |
+| Whole circuit, gain on the 8 kHz fundamental (40 +- 1.5 dB) | 39.87 dB | no lock (33.49 dB) | 39.39 dB | system |
+| Lock from cold start (at most 15 ms) | 11.14 ms | no lock | 12.01 ms | system |
+| VCO against the reference, last 2 ms (within 0.1%) | -0.022% | +23.04% (vctrl at 1.69 V) | -0.017% | system |
+| Supply current, locked (at most 4 uA) | 3.06 uA | (tt only) | (tt only) | system |
+| Tuned f0 error, code 8 (within 4%) | +0.299% | +0.067% | +0.225% | tuned |
+| Tuned gain at resonance (40 +- 1.5 dB) | 39.89 dB | 40.48 dB | 39.40 dB | tuned |
 | Tuned Q | 4.95 | 4.89 | 5.02 | tuned |
-| vctrl for 8 kHz, code 8 (pump range 0.3 to 1.4 V) | 0.933 V | 0.940 V | 0.941 V | tuned |
-| Trimmed f0 error (within 1.5%) | +0.226%, code 8 | -1.086%, code 7 | +0.164%, code 8 | trimmed |
-| CMFB phase margin, worst of four loops (at least 45 deg) | 69.2 deg | 69.1 deg | 70.0 deg | cmfb |
-| Input-referred noise at 8 kHz, .noise estimate (at most 150 nV/rtHz, stretch 100) | 111.1 nV/rtHz | (tt only) | (tt only) | noise |
+| vctrl for 8 kHz, code 8 (pump range 0.3 to 1.4 V) | 0.932 V | 0.938 V | 0.941 V | tuned |
+| Trimmed f0 error (within 1.5%) | +0.297%, code 8 | -1.013%, code 7 | +0.223%, code 8 | trimmed |
+| CMFB phase margin, worst of four loops (at least 45 deg) | 69.1 deg | 68.9 deg | 69.9 deg | cmfb |
+| Input-referred noise at 8 kHz, .noise estimate (at most 150 nV/rtHz, stretch 100) | 111.0 nV/rtHz | (tt only) | (tt only) | noise |
 
 The trimmed mismatch row runs five samples of the tt process at 0 C and at 70 C (limit 1.5%). Each sample's
-search found the code whose AC f0 is nearest 8 kHz, but on three of the five dies the untrimmed
-filter-to-replica error exceeds the trim range (`doc/failures/core-mismatch.md`).
+search found the code whose AC f0 is nearest 8 kHz, and every sample meets the row.
 
 | Sample | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|
-| 0 C | -0.43%, code 8 | +9.10%, code 0 | -4.26%, code 15 | +2.33%, code 0 | +0.30%, code 4 |
-| 70 C | +0.70%, code 8 | +6.36%, code 0 | -1.23%, code 15 | +0.15%, code 0 | +0.74%, code 4 |
+| 0 C | -1.14%, code 13 | +0.57%, code 2 | +0.36%, code 5 | -0.07%, code 3 | +0.64%, code 5 |
+| 70 C | +0.83%, code 13 | -0.25%, code 2 | +0.33%, code 5 | -0.29%, code 3 | +0.36%, code 5 |
 
 At ss_cold the loop does not lock (`doc/failures/system-ss-cold-no-lock.md`), and the gain printed there is
-that of a filter tuned 22.6% high. The replica oscillates at 88 mV peak at tt, 94 mV at ss_cold and 85 mV at
+that of a filter tuned 23% high. The replica oscillates at 88 mV peak at tt, 94 mV at ss_cold and 84 mV at
 ff_hot in the tuned runs, above the designed 60 mV.
 
-The two figures below are written by `doc/plots.py` (`make plots`) from the tuned and system runs at tt, and
-the folders of the run named above give the same files. The loop hunts for about 9 ms before it settles, a
-sign of the loop filter's slew-limited resistor (`doc/failures/loopfilter-slew-limit.md`).
+The two figures below are written by `doc/plots.py` (`make plots`) from the tuned and system runs at tt of the
+run named above. The loop hunts for about 9 ms before it settles, a sign of the loop filter's slew-limited
+resistor (`doc/failures/loopfilter-slew-limit.md`).
 
 ![Filter response at code 8, tt](doc/figures/filter_response.png)
 
 ![Cold start at tt](doc/figures/cold_start.png)
 
-The whole `.ci/run` named above took 38 minutes (2274 s) on 8 cores, of which `signoff run` took 2250 s, above
-the 30 minutes aimed at. Its runs took, by the times of their run folders: system 25 minutes at tt, 20 at
-ff_hot and 7 at ss_cold (where the post stops early); trimmed 5 minutes at tt, 9 to 23 minutes on the
-mismatch samples, 12 and 16 minutes at ff_hot and ss_cold; tuned 1 to 8 minutes; noise 24 s; cmfb 3 s. The
-runs add up to about 210 CPU minutes, so a 2-core machine would need about two hours. A second clean-clone
-run, of commit 3587114 (the same circuits and benches), printed the same figures and took 46 minutes (2738 s).
+The whole `.ci/run` named above took 77 minutes (4629 s) on 8 cores, of which `signoff run` took 4560 s, far
+above the 30 minutes aimed at. Its runs took, by the times of their run folders: system 38 minutes at tt, 46
+at ff_hot and 9 at ss_cold (where the post stops early); trimmed 12 minutes at tt, 12 to 37 minutes on the
+mismatch samples, 29 and 32 minutes at ff_hot and ss_cold; tuned 2 to 20 minutes; noise 34 s; cmfb 4 s. The
+runs add up to about 390 CPU minutes, so a 2-core machine would need over three hours. The unit devices
+that replaced the kit's m=N groups (`doc/failures/kit-multiplier.md`) roughly doubled the cost: the same
+clean-clone run before them took 38 minutes and about 210 CPU minutes.
 
 ## 4. Use
 

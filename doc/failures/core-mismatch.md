@@ -8,3 +8,9 @@ devices of ota_gm2 are W=1.4 L=8 (11 um2) and the tail units W=2 L=8, so a milli
 moves each OTA's Gm by several percent, and four OTAs add up. The fix is to scale the gm2 devices and tail
 units up in area by an order of magnitude (common-centroid in the drawn core) and to check the ratio with a
 mismatch run of core alone; it is not done in the first circuit, so the mismatch row stays open.
+
+The cause was in the netlists rather than in the device sizes. The gmc_bias chains, the OTA tails and loads
+were m=N kit instances, and each such group drew one threshold offset at one unit's sigma
+(`kit-multiplier.md`). With every unit a device of its own, the clean-clone `.ci/run` of commit 29332c0
+(schematic) meets the trimmed mismatch row on all ten samples at 0 C and 70 C, from -1.14% to +0.83% after
+trim, with codes from 2 to 13. The Gm devices were not resized.
