@@ -20,27 +20,27 @@ vvco5  vco5 0   pulse(0 {vdd} {5.475u+(1u)} 50n 50n 4.95u 10u)
 * Copy 2 has its own supplies for the current figures.
 vpfd   vddp 0    {vdd}
 vpump  vddc 0    {vdd}
-xpfd0  ref vco0 up0 upb0 dn0 dnb0 refbuf0 vdd 0 pfd
+xpfd0  ref vco0 up0 upb0 dn0 dnb0 refbuf0 bias0 vdd 0 pfd
 xpump0 up0 upb0 dn0 dnb0 vctrl0 bias0 vdd 0 chargepump
 ibias0 bias0 0  10n
 vctrl0 vctrl0 0  0.9
-xpfd1  ref vco1 up1 upb1 dn1 dnb1 refbuf1 vdd 0 pfd
+xpfd1  ref vco1 up1 upb1 dn1 dnb1 refbuf1 bias1 vdd 0 pfd
 xpump1 up1 upb1 dn1 dnb1 vctrl1 bias1 vdd 0 chargepump
 ibias1 bias1 0  10n
 vctrl1 vctrl1 0  0.9
-xpfd2  ref vco2 up2 upb2 dn2 dnb2 refbuf2 vddp 0 pfd
+xpfd2  ref vco2 up2 upb2 dn2 dnb2 refbuf2 bias2 vddp 0 pfd
 xpump2 up2 upb2 dn2 dnb2 vctrl2 bias2 vddc 0 chargepump
 ibias2 bias2 0  10n
 vctrl2 vctrl2 0  0.9
-xpfd3  ref vco3 up3 upb3 dn3 dnb3 refbuf3 vdd 0 pfd
+xpfd3  ref vco3 up3 upb3 dn3 dnb3 refbuf3 bias3 vdd 0 pfd
 xpump3 up3 upb3 dn3 dnb3 vctrl3 bias3 vdd 0 chargepump
 ibias3 bias3 0  10n
 vctrl3 vctrl3 0  0.9
-xpfd4  ref vco4 up4 upb4 dn4 dnb4 refbuf4 vdd 0 pfd
+xpfd4  ref vco4 up4 upb4 dn4 dnb4 refbuf4 bias4 vdd 0 pfd
 xpump4 up4 upb4 dn4 dnb4 vctrl4 bias4 vdd 0 chargepump
 ibias4 bias4 0  10n
 vctrl4 vctrl4 0  0.9
-xpfd5  ref vco5 up5 upb5 dn5 dnb5 refbuf5 vdd 0 pfd
+xpfd5  ref vco5 up5 upb5 dn5 dnb5 refbuf5 bias5 vdd 0 pfd
 xpump5 up5 upb5 dn5 dnb5 vctrl5 bias5 vdd 0 chargepump
 ibias5 bias5 0  10n
 vctrl5 vctrl5 0  0.9
