@@ -3,9 +3,11 @@
 # ----------------------------------------------------------------------------
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/buntune.toml
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test system signoff cases pending plots
+.PHONY: test system signoff layout core crossings mismatch cases pending plots
 
 # ---- Measurement and bench tests ----------------------------------------------
 test:
@@ -15,9 +17,25 @@ test:
 system:
 	signoff sim $(CONFIG) system --corner tt
 
+# ---- Drawn core ---------------------------------------------------------------------
+# The GDS is built, never committed, so both configurations need it drawn first.
+layout:
+	$(MAGIC) layout/core.tcl
+
+core: layout
+	signoff run signoff/core.toml
+
 # ---- Every bench at every corner ----------------------------------------------------
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+
+# ---- Filter-to-replica f0 spread over 30 mismatch seeds, into doc/mismatch.md ----------
+mismatch:
+	$(PYTHON) benches/mismatch/run.py
+
+# ---- Block benches at the crossed corners, into doc/crossings.md ------------------------
+crossings: layout
+	$(PYTHON) benches/blocks/crossings.py 2
 
 pending:
 	@cat signoff/pending
@@ -30,3 +48,4 @@ cases:
 RUNS := build/signoff/buntune/spec
 plots:
 	$(PYTHON) doc/plots.py $(RUNS)/tuned/tt $(RUNS)/system/tt
+	$(PYTHON_EXE) layout/plot.py

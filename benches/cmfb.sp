@@ -13,10 +13,10 @@ buntune cmfb: phase margin of the four common-mode loops
 .param a3  = 0
 .param a4  = 0
 
-* supply and bias
+* supply and bias, sourced into the tail diodes
 vdd  vdd 0 {vdd}
-ibf  ibf 0 {ib}
-ibr  ibr 0 {ib}
+ibf  0 ibf {ib}
+ibr  0 ibr {ib}
 
 * input source, 50 kohm legs at vdd/2
 vcmi ci  0   {vdd/2}
@@ -109,5 +109,6 @@ let pm[3] = 180 + phu
 print pm
 let worst = minimum(pm)
 echo "phase_margin_deg = $&worst"
+rusage all
 .endc
 .end

@@ -90,5 +90,6 @@ let ov = onoise_spectrum * 1e9
 echo "output_noise_nv = $&ov"
 echo "input_noise_nv = $&nv"
 echo "input_noise_nv is an estimate from .noise: the clocked blocks add no noise in it"
+rusage all
 .endc
 .end

@@ -56,5 +56,6 @@ let replica = v(xdut.xplant.rbp_p) - v(xdut.xplant.rbp_n)
 let vctrl = v(xdut.vctrl)
 let isup = -i(vsup)
 wrdata system.data vout vin replica vctrl isup
+rusage all
 .endc
 .end

@@ -15,15 +15,21 @@ from buntune.session import SimulationError  # noqa: E402
 
 SEARCH_TEMP = 27.0
 SEARCH_VDD = 1.8
-PERIODS = 24             # reference periods per step
-AUTOZERO = 14            # az high in periods 1 to 14 of each step
-DECIDE = range(15, 23)   # samples of periods 15 to 22 reach the logic by period 24
+# The logic counts its synchronizer's output in periods 13 to 28. Two flip-flops
+# delay each sample, so those are the comparator's decisions at the reference
+# edges of periods 11 to 26, and the code changes only at a step's end.
+PERIODS = 28             # reference periods per step
+AUTOZERO = 10            # az high in periods 1 to 10 of each step
+DECIDE = range(11, 27)   # comparator samples counted by the majority
 T = plant.TREF
 EDGE = 1e-6              # reference edge time
 
 
 def decide(samples):
-    """Majority of the samples: True where the output leads (clear the bit)."""
+    """Majority of the samples: True where the output leads (clear the bit).
+
+    A tie keeps the bit.
+    """
     if len(samples) != len(DECIDE):
         raise measure.MeasureError(f"{len(samples)} samples, expected {len(DECIDE)}")
     return sum(samples) > len(samples) / 2

@@ -12,7 +12,7 @@ from buntune import measure
 from buntune.session import Session, SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-PARENTS = ["core", "biquad", "replica", "buntune"]
+PARENTS = ["biquad", "replica", "buntune"]
 
 FREF = 8000.0
 TREF = 1 / FREF
@@ -57,11 +57,9 @@ xdut vdd 0 inp inn outp outn ref iref trim3 trim2 trim1 trim0 test_en
 .end
 """
 
-# the eleven units of each gmc_bias input diode, filter then replica
-DIODE_UNITS = 11
-DIODES = [[f"@m.xdut.{block}.xbias.xmp0_{unit}.msky130_fd_pr__pfet_01v8[id]"
-           for unit in range(1, DIODE_UNITS + 1)]
-          for block in ("xbq", "xrep")]
+# the tail diode of each gmc_bias, filter then replica, which carries its whole ibin
+DIODE_UNITS = 1
+DIODES = [[f"@m.xdut.{block}.xbias.xmd1.msky130_fd_pr__nfet_01v8[id]"] for block in ("xbq", "xrep")]
 
 PINS = ["trim3", "trim2", "trim1", "trim0", "test_en", "code3", "code2", "code1", "code0", "az"]
 

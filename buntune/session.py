@@ -68,6 +68,11 @@ class Session:
         return measure.read_wrdata(path, columns_each * len(vectors))
 
     def close(self):
+        # time points and iterations of the whole session, for the README's table
+        try:
+            self.send(["rusage all"])
+        except (SimulationError, BrokenPipeError):
+            pass
         try:
             self.process.stdin.write("quit\n")
             self.process.stdin.flush()

@@ -4,22 +4,47 @@
 .subckt cmfb inp inn ref ctl vbn vdd vss
 
 * sense pairs
-xm1a dump inp sa vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1b ctl  ref sa vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2a dump inn sb vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2b ctl  ref sb vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W=8 L=20 holds each device to 0.27 mV. The pair offsets reach the node common
+* mode at half weight, and ota_gm2's Gm moves about 0.6% per mV of it.
+xm1a dump inp sa vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1b ctl  ref sa vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2a dump inn sb vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2b ctl  ref sb vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tails, one unit each
-xmta sa vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtb sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Two L=20 in series. W=7.3 matches the W=2 L=8 unit at vbn (23 nA at tt).
+xmta1 sa vbn ta  vss sky130_fd_pr__nfet_01v8 w=7.3 l=20 ad=2.117 as=2.117 pd=15.18 ps=15.18
+xmta2 ta vbn vss vss sky130_fd_pr__nfet_01v8 w=7.3 l=20 ad=2.117 as=2.117 pd=15.18 ps=15.18
+xmtb1 sb vbn tb  vss sky130_fd_pr__nfet_01v8 w=7.3 l=20 ad=2.117 as=2.117 pd=15.18 ps=15.18
+xmtb2 tb vbn vss vss sky130_fd_pr__nfet_01v8 w=7.3 l=20 ad=2.117 as=2.117 pd=15.18 ps=15.18
 
-* output diode, one unit
-* Carries one unit at balance and drives loads of five units.
-xmd ctl ctl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sensed-side diode, two half-unit cells
+* Each cell is two W=8.8 L=20 pfets in series, half a load unit at the load's
+* VSG. The kit's pfet density is far from linear in W, so ratios go by cell count.
+xmi1a dump dump i1  vdd sky130_fd_pr__pfet_01v8 w=8.8 l=20 ad=2.552 as=2.552 pd=18.18 ps=18.18
+xmi1b i1   dump vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=20 ad=2.552 as=2.552 pd=18.18 ps=18.18
+xmi2a dump dump i2  vdd sky130_fd_pr__pfet_01v8 w=8.8 l=20 ad=2.552 as=2.552 pd=18.18 ps=18.18
+xmi2b i2   dump vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=20 ad=2.552 as=2.552 pd=18.18 ps=18.18
 
-* dummy diode
-* The sensing devices drain into a copy of the output diode, so both sides of
-* each pair sit at the same VDS. With their drains on vdd, DIBL alone left the
-* common mode 5 mV below ref, and ota_gm2's Gm moves 1.5% per mV of it.
-xmdd dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* half copy into ctl, one cell
+* Returning half the sensed side into ctl leaves the ctl diode half a unit and
+* raises the loop's DC gain three times, so every current error at ctl (this
+* diode, the tails, the OTA loads) reaches the node common mode at a third of
+* its former weight.
+xmoa ctl dump o1  vdd sky130_fd_pr__pfet_01v8 w=8.8 l=20 ad=2.552 as=2.552 pd=18.18 ps=18.18
+xmob o1  dump vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=20 ad=2.552 as=2.552 pd=18.18 ps=18.18
+
+* output diode, half a unit
+* One W=3.5 L=20 device keeps the ctl pole fast. A full cell here took the lp
+* loops to 29 degrees.
+xmd ctl ctl vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+
+* phase lead
+* 0.6 pF from each input into ctl bypasses the ctl and mirror poles. The
+* differential currents cancel at ctl, so each resonator node sees 0.6 pF more,
+* equal in filter and replica. Caps on the pair sources did the same, but the
+* sources then stood still at f0 and the pairs rectified the replica's swing
+* into a common-mode offset.
+xcfp inp ctl sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcfn inn ctl sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 .ends cmfb

@@ -40,6 +40,29 @@ xmkp2  gp     gp     vcm    vcm  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58
 xmkn1  vcm    vcm    gn     gn   sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmkn2  gn     gn     vcm    vcm  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* power-up restore
+* At 1.7 V and 0 C the clamps leave gp and gn about 0.45 V above vcm, beyond the
+* pair's input range, and the clock stopped after two edges. A timer holds both
+* inputs at vcm for 1.5 to 2.3 ms after power-up, until the bp nodes have reached
+* their common mode. The release stores the signal of that instant as an offset,
+* always smaller than the amplitude, which then decays.
+* eight bias units in series charge 2.4 pF, about 0.3 nA
+xmu1   pu1    ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu2   pu2    ibias  pu1    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu3   pu3    ibias  pu2    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu4   pu4    ibias  pu3    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu5   pu5    ibias  pu4    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu6   pu6    ibias  pu5    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu7   pu7    ibias  pu6    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu8   pu     ibias  pu7    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmuc   vss    pu     vss    vss  sky130_fd_pr__nfet_01v8 w=17 l=17 ad=4.93 as=4.93 pd=34.58 ps=34.58
+
+* hold while pu is low
+xmua   rst    pu     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmub   rst    pu     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmue   gp     rst    vcm    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmuf   gn     rst    vcm    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ---- symmetric OTA, same in both modes --------------------------------------
 * tail, 5 nA
 xmt1   tail   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -74,7 +97,9 @@ xmc3   azb    az     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 
 xmc4   azb    az     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * autozero release order
-* Stage 3 inputs release first, then stage 2, then the pair is reconnected, so each stage stores its own kick.
+* Stage 2 releases first, then stage 3, then the output gate, and the pair is
+* reconnected last. Each stage lets go while the next one still stores, so only
+* the output gate's own kick remains, divided by the gain of all three stages.
 xmc5   az1    azb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmc6   az1    azb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc7   az2b   az1    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -105,31 +130,46 @@ xmf9   o1n    o1n    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as
 xmfA   o1p    o1p    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmfB   o1n    o1p    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmfC   o1p    o1n    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* output clamps
+xmf1c  o1p    o1p    o1n    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmf1d  o1n    o1n    o1p    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * offset storage, stage 1 to 2
 xcf1 o1p bp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcf2 o1n bn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xmfD   bp     az2    vcm    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfE   bn     az2    vcm    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfD   bp     az     vcm    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfE   bn     az     vcm    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* stage 2, 0.5 uA
-* Diode loads only: a larger swing on cp and cn would pass the reset switches' threshold.
-xmfF   f2s    tenb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmfG   f2t    ibias  f2s    vdd  sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* stage 2, 1 uA
+xmfF   f2s    tenb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfG   f2t    ibias  f2s    vdd  sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 xmfH   o2n    bp     f2t    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfI   o2p    bn     f2t    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfJ   o2n    o2n    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmfK   o2p    o2p    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmf2a  o2n    o2p    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmf2b  o2p    o2n    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Clamps hold the difference near one threshold, so cp and cn stay above ground
+* and their reset switches stay off when stage 2 saturates.
+xmf2c  o2p    o2p    o2n    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmf2d  o2n    o2n    o2p    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * offset storage, stage 2 to 3
 xcf3 o2p cp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcf4 o2n cn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xmfN   cp     az     vcm    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfO   cn     az     vcm    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Stage 3 autozeroes in unity feedback, with o3 tied to its inverting input cn and
+* cp tied to the mirror node m3. This stores cp and cn about 0.15 V above vcm, so
+* their lowest swing stays above ground and the open switches stay off.
+xmfN   cp     az1    m3     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The feedback switch is split, and its middle is held at m3 while open, so cn
+* leaks as cp does and o3's full swing never appears across it.
+xmfO   cn     az1    f3m    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfL   f3m    az1    o3     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmf3a  f3m    az2b   m3     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* stage 3, 0.5 uA, single-ended
-xmfP   f3s    tenb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmfQ   f3t    ibias  f3s    vdd  sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* stage 3, 1 uA, single-ended
+xmfP   f3s    tenb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfQ   f3t    ibias  f3s    vdd  sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 xmfR   m3     cp     f3t    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfS   o3     cn     f3t    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfT   m3     m3     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -138,10 +178,15 @@ xmfU   o3     m3     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as
 xmfV   o3     tenb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * fast output
-* The first gate copies the stage 3 mirror device against a pfet source, so it trips
-* at the balanced o3 level. A plain inverter trips near vdd/2 and adds a fixed offset.
+* The first gate is a common-source stage behind its own storage capacitor, shorted
+* from drain to gate while az2 is high, so it trips at the level it stored.
+* g4 swings over most of the supply, so its switch is long to hold the stored level.
+xcf5 o3 g4 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xmfM   g4     az2    f4     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmfW   f4     ibias  f3s    vdd  sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xmfX   f4     o3     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cascode at vdd keeps the gate-drain capacitance of xmfX off g4
+xmf4a  f4     vdd    f4c    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfX   f4c    g4     vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds f4 low while the path is off
 xmf0   f4     tenb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmfY   fd     f4     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,6 +1,10 @@
 * ----------------------------------------------------------------------------
 * core.spice    Filter and replica resonators with their MIM arrays
 * ----------------------------------------------------------------------------
+
+* The core is a leaf of its own layout, so it carries its OTA with it.
+.include ota_gm2.spice
+
 .subckt core fbpp fbpn flpp flpn fctlbp fctllp fvbn fvpc fvcm
 + rbpp rbpn rlpp rlpn rctlbp rctllp rvbn rvpc rvcm vdd vss
 

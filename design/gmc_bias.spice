@@ -3,37 +3,34 @@
 * ----------------------------------------------------------------------------
 .subckt gmc_bias ibin vbn vbn4 vbp vbp4 vpc vcm vdd vss
 
-* input diode, eleven units
-* Units stay separate devices, each with its own mismatch draw. The kit's current
-* density falls with width, so one wide device would change the mirror ratios.
-* Three of its units set one tail unit, so a unit carries 3/11 of ibin (22 nA at
-* 80 nA) and f0 reaches 8 kHz near 85 nA at tt.
-xmp0_1 ibin ibin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp0_2 ibin ibin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp0_3 ibin ibin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp0_4 ibin ibin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp0_5 ibin ibin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp0_6 ibin ibin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp0_7 ibin ibin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp0_8 ibin ibin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp0_9 ibin ibin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp0_10 ibin ibin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp0_11 ibin ibin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail diode
+* ibin from the trim mirror's pfet outputs runs straight into the diode whose
+* VGS every ota_gm2 tail copies, so no mirror of its own sits between them.
+* Four L=20 devices in series (3970 um2) hold vbn within 0.053 mV (1 sigma).
+* W=49.6 gives vbn = 0.5007 V at 85 nA, as the former pfet mirror and W=2 L=8
+* diode did, so every other vbn branch keeps its current.
+xmd1 vbn  vbn vd1 vss sky130_fd_pr__nfet_01v8 w=49.6 l=20 ad=14.38 as=14.38 pd=99.78 ps=99.78
+xmd2 vd1  vbn vd2 vss sky130_fd_pr__nfet_01v8 w=49.6 l=20 ad=14.38 as=14.38 pd=99.78 ps=99.78
+xmd3 vd2  vbn vd3 vss sky130_fd_pr__nfet_01v8 w=49.6 l=20 ad=14.38 as=14.38 pd=99.78 ps=99.78
+xmd4 vd3  vbn vss vss sky130_fd_pr__nfet_01v8 w=49.6 l=20 ad=14.38 as=14.38 pd=99.78 ps=99.78
 
-* tail unit line
-xmp1_1 vbn ibin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp1_2 vbn ibin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp1_3 vbn ibin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn1 vbn vbn  vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ibin and vbn are one node in effect. The pass device keeps them two pins.
+xmpass ibin vdd vbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * load unit line
-xmn4 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Every copy of vbn is a stack of two W=7.3 L=20 devices, the geometry of the
+* ota_gm2 tails, so the copies keep their ratio to Gm2 at every corner. A W=2 L=8
+* unit lies in another bin of the kit's models, and Q moved from 4.8 at ss_cold
+* to 3.8 at ff_hot with it.
+xmn41 vbp   vbn  n4_1  vss sky130_fd_pr__nfet_01v8 w=7.3 l=20 ad=2.117 as=2.117 pd=15.18 ps=15.18
+xmn42 n4_1  vbn  vss   vss sky130_fd_pr__nfet_01v8 w=7.3 l=20 ad=2.117 as=2.117 pd=15.18 ps=15.18
 xmp4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fifth-unit lines for gm4
 * One unit of current into five parallel units, so gm4 devices copy the
 * gm2 density divided by five exactly.
-xmn5 vbp4 vbn  vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn51 vbp4  vbn  n5_1  vss sky130_fd_pr__nfet_01v8 w=7.3 l=20 ad=2.117 as=2.117 pd=15.18 ps=15.18
+xmn52 n5_1  vbn  vss   vss sky130_fd_pr__nfet_01v8 w=7.3 l=20 ad=2.117 as=2.117 pd=15.18 ps=15.18
 xmp5_1 vbp4 vbp4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp5_2 vbp4 vbp4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp5_3 vbp4 vbp4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -59,7 +56,8 @@ xmn3 cmd  cmd  vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 p
 * A pfet diode at 30 to 60 times the cascodes' current density, so every pfet
 * load keeps 0.1 V or more across it and tracks the pfet threshold. Gates tied at
 * the bottom make the four devices one long diode.
-xmn7 vpc  vbn  vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn71 vpc   vbn  n7_1  vss sky130_fd_pr__nfet_01v8 w=7.3 l=20 ad=2.117 as=2.117 pd=15.18 ps=15.18
+xmn72 n7_1  vbn  vss   vss sky130_fd_pr__nfet_01v8 w=7.3 l=20 ad=2.117 as=2.117 pd=15.18 ps=15.18
 xmp7 pc1  vpc  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp8 pc2  vpc  pc1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp9 pc3  vpc  pc2 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58

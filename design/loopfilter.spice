@@ -3,31 +3,58 @@
 * ----------------------------------------------------------------------------
 .subckt loopfilter vctrl ibias vdd vss
 
-* capacitors
-* C1 floats between vctrl and the resistor node, so the resistor can be a grounded transconductor
-xc1 vctrl rnode sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* ---- Capacitors -------------------------------------------------------------
+* C1, 20 pF
+* C1 floats between vctrl and rnode, so the resistor can be a grounded transconductor.
+xc1_1   vctrl  rnode  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_2   vctrl  rnode  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_3   vctrl  rnode  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_4   vctrl  rnode  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_5   vctrl  rnode  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_6   vctrl  rnode  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_7   vctrl  rnode  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_8   vctrl  rnode  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_9   vctrl  rnode  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_10  vctrl  rnode  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_11  vctrl  rnode  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* C2, 1 pF
+* C1/20, for phase margin at the largest K_osc
+xc2     vctrl  vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* ---- Bias -------------------------------------------------------------------
 * ibias diode, 10 nA
-xmpd1  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpd2  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpd3  ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd1   ibias  ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58
+xmpd2   ibias  ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58
 
-* tail, 1.7 nA
-* L=16: half a diode unit, about 1.7 nA, for Gm near 20 nS
-xmpt   tail   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail, 10 nA
+* Twice the pump current, so the resistor carries the whole pump current at
+* every corner.
+xmpt1   tail   ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58
+xmpt2   tail   ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58
 
-* reference level, 1.7 nA
-xmpr   vref   ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* W/L=5: deep weak inversion, vref near 0.3 V leaves room for the pair at 1.7 V
-xmnr   vref   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* reference level, 5 nA
+* A copy of the input device with its gate at vss and its well on its source,
+* so vref sits where the pair's sources rest and no well junction is forward
+* biased at rest.
+xmpr    vref   ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58
+xmrr    vss    vss    vref   vref   sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* input pair
-* Bodies on the tail: a pfet pair with its well at vdd does not fit under 1.7 V at these levels.
-xmia   da     vref   tail   tail sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmib   rnode  rnode  tail   tail sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* ---- Well-driven pair -------------------------------------------------------
+* Gates at vss, inputs on the wells. The well's transconductance is about a
+* quarter of the gate's, so a 10 nA tail gives R near 50 Mohm with a linear
+* range of about +-0.2 V, where a gate-driven pair of this tail gives 10 Mohm.
+* A series stack of long devices reached the same R, but cost the system
+* transient three times the Newton iterations.
+xmia    da     vss    tail   vref   sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmib    db     vss    tail   rnode  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* mirror load, output on rnode
-xmla   da     da     vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlb   rnode  da     vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- Output mirrors ---------------------------------------------------------
+* rnode takes the difference of the two sides, so it sinks when it rises.
+xmla    da     da     vss    vss    sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58
+xmlo    rnode  da     vss    vss    sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58
+xmlb    db     db     vss    vss    sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58
+xmlc    pm     db     vss    vss    sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58
+xmpm    pm     pm     vdd    vdd    sky130_fd_pr__pfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58
+xmpo    rnode  pm     vdd    vdd    sky130_fd_pr__pfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58
 .ends loopfilter

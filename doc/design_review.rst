@@ -111,8 +111,9 @@ from the schematic, from the runs named in section 2.
      - Nothing tells the test comparator when to autozero, and the synchronizer delays each sample by two
        periods.
      - high
-     - The comparator has an ``az`` input. The search logic drives it high in periods 1 to 14 of each step and
-       counts the samples of periods 15 to 22, which reach it by period 24.
+     - The comparator has an ``az`` input. Each step lasts 28 periods. The search logic drives ``az`` high in
+       periods 1 to 10 and counts the samples of periods 11 to 26, which reach it through two flip-flops by
+       period 28.
      - ``tests/test_benches.py`` checks the sample window; the trimmed bench drives ``az`` with that timing.
      - Comparator and bench done; the logic is not built.
    * - R4

@@ -22,15 +22,17 @@ def load(name):
 trimmed = load("trimmed")
 
 
-def test_majority_of_eight_samples():
-    assert trimmed.decide([True] * 5 + [False] * 3)
-    assert not trimmed.decide([False] * 5 + [True] * 3)
-    assert not trimmed.decide([True, False] * 4)
+def test_majority_of_sixteen_samples():
+    assert trimmed.decide([True] * 9 + [False] * 7)
+    assert not trimmed.decide([False] * 9 + [True] * 7)
+    assert not trimmed.decide([True, False] * 8)
 
 
 def test_wrong_sample_count_fails():
     with pytest.raises(MeasureError):
-        trimmed.decide([True] * 7)
+        trimmed.decide([True] * 15)
+    with pytest.raises(MeasureError):
+        trimmed.decide([True] * 8)
 
 
 def test_equal_trim_ratios_pass():
@@ -49,4 +51,5 @@ def test_decision_samples_leave_the_autozero():
     # az falls and reaches the logic before the step ends
     assert min(trimmed.DECIDE) > trimmed.AUTOZERO
     assert max(trimmed.DECIDE) + 2 <= trimmed.PERIODS
-    assert len(trimmed.DECIDE) == 8
+    assert len(trimmed.DECIDE) == 16
+    assert trimmed.PERIODS == 28

@@ -12,9 +12,13 @@ PATCH = ROOT / "tests" / "faults" / "no_kick.patch"
 
 def test_tuned_bench_without_kick_fails_its_amplitude_check(tmp_path):
     copy = tmp_path / "buntune"
-    for folder in ("design", "benches", "buntune", "signoff"):
+    for folder in ("design", "benches", "buntune", "signoff", "layout"):
         shutil.copytree(ROOT / folder, copy / folder)
+    shutil.copy(ROOT / "Makefile", copy / "Makefile")
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True)
+
+    # the benches simulate the extracted core, so the copy draws its own
+    subprocess.run(["make", "layout"], cwd=copy, check=True, capture_output=True)
     assert "rbp_p vss" in (copy / "design" / "replica.spice").read_text()
 
     result = subprocess.run(

@@ -45,9 +45,18 @@ let fall_ns = (ofall - xf)*1e9
 let slope_mv_per_ns = 2*3.14159265*8e3*50e-3*1e-6
 let offset = (rise_ns - fall_ns)/2*slope_mv_per_ns
 let idd = -itest*1e6
+
+* A DC difference between gp and gn comes from the coupling network and is
+* not seen while the fast pair is held at vcm, so it is split out here.
+meas tran gpavg avg v(xdut.gp) from=375u to=500u
+meas tran gnavg avg v(xdut.gn) from=375u to=500u
+let coupling = (gnavg - gpavg)*1e3
+let path = offset - coupling
 echo "delay_rise_ns = $&rise_ns"
 echo "delay_fall_ns = $&fall_ns"
 echo "offset_mv = $&offset"
 echo "idd_test_ua = $&idd"
+echo "coupling_offset_mv = $&coupling"
+echo "path_offset_mv = $&path"
 .endc
 .end

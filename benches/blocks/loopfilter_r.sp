@@ -20,21 +20,27 @@ meas ac r_mohm find rsmall at=6k
 echo "r_mohm = $&r_mohm"
 
 * large signal, chord over a step on vctrl
+* The 0.6 V steps ask for more current than the tail can give, so their
+* current is the transconductor's capacity in each direction.
 set index = 0
-foreach s -0.2 -0.05 0.05 0.2
+foreach s -0.6 -0.2 -0.05 0.05 0.2 0.6
   alterparam step = $s
   reset
   tran 0.05u 104u 0 0.05u
   meas tran ibefore find i(vctrl) at=99u
   meas tran iafter find i(vctrl) at=103u
   meas tran iidle avg i(vdd) from=50u to=99u
+  meas tran vrest find v(xdut.rnode) at=99u
   let chord = $s/(ibefore-iafter)/1e6
+  let istep = (ibefore-iafter)*1e9
   echo "step_v_$index = $s"
   echo "r_chord_mohm_$index = $&chord"
+  echo "i_step_na_$index = $&istep"
   let next = $index + 1
   set index = "$&next"
 end
 let idd = -iidle*1e9
 echo "idd_na = $&idd"
+echo "rnode_rest_v = $&vrest"
 .endc
 .end

@@ -3,153 +3,165 @@
 * pll_charge.sp    Charge per reference edge against phase error
 * ----------------------------------------------------------------------------
 
-* ---- stimulus --------------------------------------------------------------
-* Six copies run side by side, one per phase error, so one transient gives every
-* point. A 10 us clock period keeps the run short. The charge per edge does not
-* depend on the period apart from switch leakage, which is printed separately.
-vsup   vdd  0    {vdd}
-vref   ref  0    pulse(0 {vdd} 5u 1u 1u 4u 10u)
-vvco0  vco0 0   pulse(0 {vdd} {5.475u+(-1u)} 50n 50n 4.95u 10u)
-vvco1  vco1 0   pulse(0 {vdd} {5.475u+(-0.2u)} 50n 50n 4.95u 10u)
-vvco2  vco2 0   pulse(0 {vdd} {5.475u+(-130n)} 50n 50n 4.95u 10u)
-vvco3  vco3 0   pulse(0 {vdd} {5.475u+(-60n)} 50n 50n 4.95u 10u)
-vvco4  vco4 0   pulse(0 {vdd} {5.475u+(0.2u)} 50n 50n 4.95u 10u)
-vvco5  vco5 0   pulse(0 {vdd} {5.475u+(1u)} 50n 50n 4.95u 10u)
+.param period = 125u
+.param tedge  = 60u
 
-* ---- devices under test ----------------------------------------------------
-* Copy 2 has its own supplies for the current figures.
-vpfd   vddp 0    {vdd}
-vpump  vddc 0    {vdd}
-xpfd0  ref vco0 up0 upb0 dn0 dnb0 refbuf0 bias0 vdd 0 pfd
-xpump0 up0 upb0 dn0 dnb0 vctrl0 bias0 vdd 0 chargepump
-ibias0 bias0 0  10n
-vctrl0 vctrl0 0  0.9
-xpfd1  ref vco1 up1 upb1 dn1 dnb1 refbuf1 bias1 vdd 0 pfd
-xpump1 up1 upb1 dn1 dnb1 vctrl1 bias1 vdd 0 chargepump
-ibias1 bias1 0  10n
-vctrl1 vctrl1 0  0.9
-xpfd2  ref vco2 up2 upb2 dn2 dnb2 refbuf2 bias2 vddp 0 pfd
-xpump2 up2 upb2 dn2 dnb2 vctrl2 bias2 vddc 0 chargepump
-ibias2 bias2 0  10n
-vctrl2 vctrl2 0  0.9
-xpfd3  ref vco3 up3 upb3 dn3 dnb3 refbuf3 bias3 vdd 0 pfd
-xpump3 up3 upb3 dn3 dnb3 vctrl3 bias3 vdd 0 chargepump
-ibias3 bias3 0  10n
-vctrl3 vctrl3 0  0.9
-xpfd4  ref vco4 up4 upb4 dn4 dnb4 refbuf4 bias4 vdd 0 pfd
-xpump4 up4 upb4 dn4 dnb4 vctrl4 bias4 vdd 0 chargepump
-ibias4 bias4 0  10n
-vctrl4 vctrl4 0  0.9
-xpfd5  ref vco5 up5 upb5 dn5 dnb5 refbuf5 bias5 vdd 0 pfd
-xpump5 up5 upb5 dn5 dnb5 vctrl5 bias5 vdd 0 chargepump
-ibias5 bias5 0  10n
-vctrl5 vctrl5 0  0.9
+* ---- Clocks -----------------------------------------------------------------
+* One reference and eight VCO clocks, one for each phase error (VCO edge minus
+* reference edge), so one transient gives every point. The first VCO edge comes
+* with the first reference edge, so every detector starts the measured period
+* from its cleared state whatever the operating point left in it.
+vsup   vdd   0  {vdd}
+vref   ref   0  pulse(0 {vdd} {tedge} 1u 1u {period/2-1u} {period})
+vvco0  vco0  0  pwl(0 0 {tedge} 0 {tedge+50n} {vdd} {tedge+40u} {vdd} {tedge+40.05u} 0 {tedge+period+-40u} 0 {tedge+period+-40u+50n} {vdd})
+vvco1  vco1  0  pwl(0 0 {tedge} 0 {tedge+50n} {vdd} {tedge+40u} {vdd} {tedge+40.05u} 0 {tedge+period+-10u} 0 {tedge+period+-10u+50n} {vdd})
+vvco2  vco2  0  pwl(0 0 {tedge} 0 {tedge+50n} {vdd} {tedge+40u} {vdd} {tedge+40.05u} 0 {tedge+period+-2u} 0 {tedge+period+-2u+50n} {vdd})
+vvco3  vco3  0  pwl(0 0 {tedge} 0 {tedge+50n} {vdd} {tedge+40u} {vdd} {tedge+40.05u} 0 {tedge+period+-0.5u} 0 {tedge+period+-0.5u+50n} {vdd})
+vvco4  vco4  0  pwl(0 0 {tedge} 0 {tedge+50n} {vdd} {tedge+40u} {vdd} {tedge+40.05u} 0 {tedge+period+0.5u} 0 {tedge+period+0.5u+50n} {vdd})
+vvco5  vco5  0  pwl(0 0 {tedge} 0 {tedge+50n} {vdd} {tedge+40u} {vdd} {tedge+40.05u} 0 {tedge+period+2u} 0 {tedge+period+2u+50n} {vdd})
+vvco6  vco6  0  pwl(0 0 {tedge} 0 {tedge+50n} {vdd} {tedge+40u} {vdd} {tedge+40.05u} 0 {tedge+period+10u} 0 {tedge+period+10u+50n} {vdd})
+vvco7  vco7  0  pwl(0 0 {tedge} 0 {tedge+50n} {vdd} {tedge+40u} {vdd} {tedge+40.05u} 0 {tedge+period+40u} 0 {tedge+period+40u+50n} {vdd})
 
-* estimated wire loads
-cwire0a up0 0 2f
-cwire0b upb0 0 2f
-cwire0c dn0 0 2f
-cwire0d dnb0 0 2f
-cwire1a up1 0 2f
-cwire1b upb1 0 2f
-cwire1c dn1 0 2f
-cwire1d dnb1 0 2f
-cwire2a up2 0 2f
-cwire2b upb2 0 2f
-cwire2c dn2 0 2f
-cwire2d dnb2 0 2f
-cwire3a up3 0 2f
-cwire3b upb3 0 2f
-cwire3c dn3 0 2f
-cwire3d dnb3 0 2f
-cwire4a up4 0 2f
-cwire4b upb4 0 2f
-cwire4c dn4 0 2f
-cwire4d dnb4 0 2f
-cwire5a up5 0 2f
-cwire5b upb5 0 2f
-cwire5c dn5 0 2f
-cwire5d dnb5 0 2f
+* ---- Detectors and pumps ------------------------------------------------------
+* Each pump drives 100 pF, so the charge is read as a voltage step that the
+* simulator integrates itself. Copy 5 has its own supply for the current figure.
+.subckt cell vco out vbp vdd ref
+xpfd   ref vco up upb dn dnb refbuf vbp vdd 0 pfd
+xpump  up upb dn dnb out vbp vdd 0 chargepump
+cwa    up   0 2f
+cwb    upb  0 2f
+cwc    dn   0 2f
+cwd    dnb  0 2f
+cload  out  0 100p
+.ends cell
 
-* Charge sharing at the switches is a few fC, so the default tolerances give
-* errors of the same size. These settings make the result repeatable to 0.1 fC.
-.option reltol=1e-5 abstol=1e-14 chgtol=1e-18
+vpfd   vddp  0  {vdd}
+x0     vco0  out0 bias0 vdd  ref cell
+x1     vco1  out1 bias1 vdd  ref cell
+x2     vco2  out2 bias2 vdd  ref cell
+x3     vco3  out3 bias3 vdd  ref cell
+x4     vco4  out4 bias4 vdd  ref cell
+x5     vco5  out5 bias5 vddp ref cell
+x6     vco6  out6 bias6 vdd  ref cell
+x7     vco7  out7 bias7 vdd  ref cell
+ib0    bias0 0  10n
+ib1    bias1 0  10n
+ib2    bias2 0  10n
+ib3    bias3 0  10n
+ib4    bias4 0  10n
+ib5    bias5 0  10n
+ib6    bias6 0  10n
+ib7    bias7 0  10n
+.ic v(out0)=0.9 v(out1)=0.9 v(out2)=0.9 v(out3)=0.9 v(out4)=0.9 v(out5)=0.9 v(out6)=0.9 v(out7)=0.9
 
+* ---- Static pump currents ------------------------------------------------------
+* up held on in one pump and down in the other, read by operating points
+vhi    hi    0  {vdd}
+xpu    hi 0 0 hi vup  biasu vdd 0 chargepump
+xpd    0 hi hi 0 vdown biasd vdd 0 chargepump
+vup    vup   0  0.9
+vdown  vdown 0  0.9
+ibu    biasu 0  10n
+ibd    biasd 0  10n
+
+* The system deck's own step control, so the latch sequence is checked as that
+* deck runs it.
+.option klu
 .control
 set num_threads=1
+save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(ref)
++ v(vco2) v(vco5) v(x2.up) v(x2.dn) v(x5.up) v(x5.dn) i(vpfd) i(vup) i(vdown)
+tran 1u 250u 0 2u
+rusage all
 
-* The latches need a 1 ns maximum step, larger steps let them settle in the wrong state.
-tran 1n 21u 0 1n
+* ---- charge over the second period ----
+let cload = 100e-12
+meas tran v0a find v(out0) at=122.5u
+meas tran v0b find v(out0) at=247.5u
+meas tran v1a find v(out1) at=122.5u
+meas tran v1b find v(out1) at=247.5u
+meas tran v2a find v(out2) at=122.5u
+meas tran v2b find v(out2) at=247.5u
+meas tran v3a find v(out3) at=122.5u
+meas tran v3b find v(out3) at=247.5u
+meas tran v4a find v(out4) at=122.5u
+meas tran v4b find v(out4) at=247.5u
+meas tran v5a find v(out5) at=122.5u
+meas tran v5b find v(out5) at=247.5u
+meas tran v6a find v(out6) at=122.5u
+meas tran v6b find v(out6) at=247.5u
+meas tran v7a find v(out7) at=122.5u
+meas tran v7b find v(out7) at=247.5u
+let q0 = (v0b-v0a)*cload*1e15
+let q1 = (v1b-v1a)*cload*1e15
+let q2 = (v2b-v2a)*cload*1e15
+let q3 = (v3b-v3a)*cload*1e15
+let q4 = (v4b-v4a)*cload*1e15
+let q5 = (v5b-v5a)*cload*1e15
+let q6 = (v6b-v6a)*cload*1e15
+let q7 = (v7b-v7a)*cload*1e15
+echo "charge_fc_m40us = $&q0"
+echo "charge_fc_m10us = $&q1"
+echo "charge_fc_m2us = $&q2"
+echo "charge_fc_m0p5us = $&q3"
+echo "charge_fc_p0p5us = $&q4"
+echo "charge_fc_p2us = $&q5"
+echo "charge_fc_p10us = $&q6"
+echo "charge_fc_p40us = $&q7"
 
-* charge over one period around the second edges
-meas tran tref0 when v(refbuf0)=0.9 rise=2
-meas tran tvco0 when v(vco0)=0.9 rise=2
-meas tran q0 integ i(vctrl0) from=10.5u to=20.5u
-let phase0 = (tvco0-tref0)*1e9
-let charge0 = q0*1e15
-echo "phase_ns_0 = $&phase0"
-echo "charge_fc_0 = $&charge0"
-meas tran tref1 when v(refbuf1)=0.9 rise=2
-meas tran tvco1 when v(vco1)=0.9 rise=2
-meas tran q1 integ i(vctrl1) from=10.5u to=20.5u
-let phase1 = (tvco1-tref1)*1e9
-let charge1 = q1*1e15
-echo "phase_ns_1 = $&phase1"
-echo "charge_fc_1 = $&charge1"
-meas tran tref2 when v(refbuf2)=0.9 rise=2
-meas tran tvco2 when v(vco2)=0.9 rise=2
-meas tran q2 integ i(vctrl2) from=10.5u to=20.5u
-let phase2 = (tvco2-tref2)*1e9
-let charge2 = q2*1e15
-echo "phase_ns_2 = $&phase2"
-echo "charge_fc_2 = $&charge2"
-meas tran tref3 when v(refbuf3)=0.9 rise=2
-meas tran tvco3 when v(vco3)=0.9 rise=2
-meas tran q3 integ i(vctrl3) from=10.5u to=20.5u
-let phase3 = (tvco3-tref3)*1e9
-let charge3 = q3*1e15
-echo "phase_ns_3 = $&phase3"
-echo "charge_fc_3 = $&charge3"
-meas tran tref4 when v(refbuf4)=0.9 rise=2
-meas tran tvco4 when v(vco4)=0.9 rise=2
-meas tran q4 integ i(vctrl4) from=10.5u to=20.5u
-let phase4 = (tvco4-tref4)*1e9
-let charge4 = q4*1e15
-echo "phase_ns_4 = $&phase4"
-echo "charge_fc_4 = $&charge4"
-meas tran tref5 when v(refbuf5)=0.9 rise=2
-meas tran tvco5 when v(vco5)=0.9 rise=2
-meas tran q5 integ i(vctrl5) from=10.5u to=20.5u
-let phase5 = (tvco5-tref5)*1e9
-let charge5 = q5*1e15
-echo "phase_ns_5 = $&phase5"
-echo "charge_fc_5 = $&charge5"
+* ---- gain on each side, from the outer points ----
+let gain_up = (q7-q6)/30
+let gain_dn = (q1-q0)/30
+let gain_center = (q4-q3)/1
+echo "gain_up_na = $&gain_up"
+echo "gain_dn_na = $&gain_dn"
+echo "gain_center_na = $&gain_center"
 
-* pump currents from the slopes away from zero
-let ich_up = (charge5-charge4)/(phase5-phase4)*1e3
-let ich_dn = (charge1-charge0)/(phase1-phase0)*1e3
-let mismatch = (ich_up/ich_dn - 1)*100
-* charge at zero phase on each side, from the lines through the outer points
-let offset_up = charge4 - ich_up*1e-3*phase4
-let offset_dn = charge1 - ich_dn*1e-3*phase1
-let gain_center = (charge3-charge2)/(phase3-phase2)*1e3
-echo "ich_up_na = $&ich_up"
-echo "ich_dn_na = $&ich_dn"
-echo "ich_mismatch_pct = $&mismatch"
-echo "offset_up_fc = $&offset_up"
-echo "offset_dn_fc = $&offset_dn"
-echo "center_gain_na = $&gain_center"
+* ---- static currents, vctrl 0.6 to 1.2 V ----
+set index = 0
+foreach v 0.6 0.9 1.2
+  alter vup dc = $v
+  alter vdown dc = $v
+  op
+  let ich_up = i(vup)*1e9
+  let ich_dn = -i(vdown)*1e9
+  let mismatch = (ich_up/ich_dn - 1)*100
+  echo "vctrl_v_$index = $v"
+  echo "ich_up_na_$index = $&ich_up"
+  echo "ich_dn_na_$index = $&ich_dn"
+  echo "ich_mismatch_pct_$index = $&mismatch"
+  let next = $index + 1
+  set index = "$&next"
+end
+setplot tran1
 
-* currents and leakage
-meas tran ipfd avg i(vpfd) from=10.5u to=20.5u
-meas tran ipump avg i(vpump) from=10.5u to=20.5u
-meas tran ileak avg i(vctrl2) from=12u to=14u
-* The pfd draws charge per edge, so its figure is scaled to the 8 kHz reference.
-let idd_pfd = -ipfd*10e-6*8e3*1e9
-let idd_pump = -ipump*1e9
-let leak = ileak*1e12
-echo "idd_pfd_8khz_na = $&idd_pfd"
-echo "idd_pump_na = $&idd_pump"
+* ---- pulse widths at +-2 us ----
+meas tran uprise2 when v(x2.up)=0.9 td=122.5u rise=1
+meas tran upfall2 when v(x2.up)=0.9 td=122.5u fall=1
+meas tran dnrise2 when v(x2.dn)=0.9 td=122.5u rise=1
+meas tran dnfall2 when v(x2.dn)=0.9 td=122.5u fall=1
+meas tran uprise5 when v(x5.up)=0.9 td=122.5u rise=1
+meas tran upfall5 when v(x5.up)=0.9 td=122.5u fall=1
+meas tran dnrise5 when v(x5.dn)=0.9 td=122.5u rise=1
+meas tran dnfall5 when v(x5.dn)=0.9 td=122.5u fall=1
+let upw_m2 = (upfall2-uprise2)*1e6
+let dnw_m2 = (dnfall2-dnrise2)*1e6
+let upw_p2 = (upfall5-uprise5)*1e6
+let dnw_p2 = (dnfall5-dnrise5)*1e6
+echo "up_width_us_m2us = $&upw_m2"
+echo "dn_width_us_m2us = $&dnw_m2"
+echo "up_width_us_p2us = $&upw_p2"
+echo "dn_width_us_p2us = $&dnw_p2"
+
+* ---- detector and pump supply current at the 8 kHz clock ----
+meas tran ipfd avg i(vpfd) from=122.5u to=247.5u
+let idd_pfd = -ipfd*1e9
+echo "idd_pfd_pump_na = $&idd_pfd"
+
+* ---- pump leakage with both switches off ----
+meas tran l2a find v(out2) at=103u
+meas tran l2b find v(out2) at=120u
+let leak = (l2b-l2a)*cload/17e-6*1e12
 echo "leak_pa = $&leak"
 .endc
 .end

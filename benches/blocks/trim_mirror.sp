@@ -3,14 +3,14 @@
 * ----------------------------------------------------------------------------
 
 * ---- Supplies -------------------------------------------------------------------
-* itot comes from its own rail, so vdd carries only the select logic and the dumped half unit
+* itot comes from its own rail, so vdd carries the outputs and the select logic
 vdd      vdd 0 {vdd}
 vfeed    feed 0 {vdd}
 iitot    feed itot 80n
 
-* ---- Outputs held at 1.2 V ----------------------------------------------------------
-vibf     ibf 0 1.2
-vibr     ibr 0 1.2
+* ---- Outputs held at 0.5 V, the gmc_bias tail diode's level ------------------------
+vibf     ibf 0 0.5
+vibr     ibr 0 0.5
 
 * ---- Code inputs ---------------------------------------------------------------------
 vtrim3   trim3 0 0
@@ -32,7 +32,7 @@ let supply = v(vdd)
 set high = "$&supply"
 
 * ---- Normal mode, codes 0, 7, 8, 15 ---------------------------------------------------
-foreach code 0 7 8 15
+foreach code 0 1 2 4 7 8 15
   let bit3 = floor($code / 8)
   let bit2 = floor(($code - 8 * bit3) / 4)
   let bit1 = floor(($code - 8 * bit3 - 4 * bit2) / 2)
@@ -49,10 +49,8 @@ foreach code 0 7 8 15
   let ratio = i(vibf) / i(vibr)
   echo "ratio_code$code = $&ratio"
   if $code = 8
-    let gain = -i(vibr) / 80e-9
-    let logic = -i(vdd) * 1e9
+    let gain = i(vibr) / 80e-9
     echo "ibr_over_itot = $&gain"
-    echo "logic_supply_na = $&logic"
   end
 end
 
@@ -61,22 +59,22 @@ alter vtrim3 dc = $high
 alter vtrim2 dc = 0
 alter vtrim1 dc = 0
 alter vtrim0 dc = 0
-alter vibf dc = 0.9
-alter vibr dc = 0.9
+alter vibf dc = 0.3
+alter vibr dc = 0.3
 op
 let ibf_low = i(vibf)
 let ratio_low = i(vibf) / i(vibr)
-echo "ratio_code8_out0v9 = $&ratio_low"
+echo "ratio_code8_out0v3 = $&ratio_low"
 set ibf_low = "$&ibf_low"
-alter vibf dc = 1.5
-alter vibr dc = 1.5
+alter vibf dc = 0.8
+alter vibr dc = 0.8
 op
 let ratio_high = i(vibf) / i(vibr)
 let ibf_swing_pct = 100 * (i(vibf) - $ibf_low) / $ibf_low
-echo "ratio_code8_out1v5 = $&ratio_high"
-echo "ibf_change_0v9_to_1v5_pct = $&ibf_swing_pct"
-alter vibf dc = 1.2
-alter vibr dc = 1.2
+echo "ratio_code8_out0v8 = $&ratio_high"
+echo "ibf_change_0v3_to_0v8_pct = $&ibf_swing_pct"
+alter vibf dc = 0.5
+alter vibr dc = 0.5
 
 * ---- Test mode, code pins at 8, trim pins at 0 ----------------------------------------------
 alter vtrim3 dc = 0

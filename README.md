@@ -128,6 +128,6 @@ ngspice session on one netlist, and only temperature, supply, sources and analys
 |---|---|---|
 | system | deck and post script | Cold start of the whole macro (supply ramp, no initial conditions), 1 mVpp chopped tone through 50 kΩ legs, 16 ms. Prints lock time (every replica period within 0.5% of the final frequency, and the final frequency within 0.1% of the reference), gain on the 8 kHz fundamental and supply current over the last 2 ms. |
 | tuned | command | Starts the replica from a supply ramp with the reference held, checks 30 mV of amplitude, finds the vctrl that puts the replica at 8 kHz by secant steps in one transient, then takes the filter's f0, gain and Q from AC at code 8. |
-| trimmed | command | The same search at 27 C and 1.8 V, then the four-step search in one transient with the test comparator in the loop (autozero in periods 1 to 14 of each step, majority of the samples of periods 15 to 22, half a unit off), then the control search and AC at the corner with the code found. The reference pin is held low during the search so the phase detector rests; each sample is read where the reference's rising edge would cross mid-rail. |
+| trimmed | command | The same search at 27 C and 1.8 V, then the four-step search in one transient with the test comparator in the loop (28 reference periods a step, autozero in periods 1 to 10, majority of the 16 samples of periods 11 to 26, which two flip-flops deliver to the logic by the step's end, half a unit off), then the control search and AC at the corner with the code found. The reference pin is held low during the search so the phase detector rests; each sample is read where the reference's rising edge would cross mid-rail. |
 | noise | deck | Tunes the filter to 8 kHz by the phase of its output, then .noise at 8 kHz. An estimate: the clocked blocks add no noise in it. |
 | cmfb | deck | Opens each of the four common-mode loops at its control line and prints the worst phase margin. |

@@ -14,3 +14,10 @@ were m=N kit instances, and each such group drew one threshold offset at one uni
 (`kit-multiplier.md`). With every unit a device of its own, the clean-clone `.ci/run` of commit 29332c0
 (schematic) meets the trimmed mismatch row on all ten samples at 0 C and 70 C, from -1.14% to +0.83% after
 trim, with codes from 2 to 13. The Gm devices were not resized.
+
+A mismatch bench of the whole chain from itot through both trim outputs, both gmc_bias chains and the core
+with its four common-mode loops (python3 benches/mismatch/run.py, 30 seeds, schematic, tt) put the untrimmed
+f0 ratio's sigma at 6.2% with those netlists. After the trim mirror, gmc_bias and ota_gm2 were resized
+(ota_gm2-mismatch, gmc_bias-chain-mismatch) it is 3.38%, and a fit on the four loops' common-mode offsets
+explains 3.39% of it at about 0.6% per mV. The trim outputs (0.09%), the tail currents (0.24%) and the rest
+(0.35%) are within their budgets, so the common-mode loops' offsets now set the spread and the row stays open.

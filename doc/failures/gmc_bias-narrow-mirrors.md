@@ -10,4 +10,4 @@ SKY130 devices narrower than about 2 um have a threshold that differs from wide 
 
 ## 3. Fix
 
-Fixed. Every mirrored device is a unit of W = 2 um and L = 8 um, repeated with m. Ratios other than integers come from unit counts, such as three input-diode units of eleven for one tail unit and one unit into a five-unit diode for the ota_gm4 lines.
+Fixed. Every mirrored device is a unit of W = 2 um and L = 8 um, repeated with m. Ratios other than integers come from unit counts, such as three input-diode units of eleven for one tail unit and one unit into a five-unit diode for the ota_gm4 lines. The input diode and tail unit line were later replaced by one stacked tail diode whose width was set at the operating point (gmc_bias-chain-mismatch).
