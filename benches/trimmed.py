@@ -109,8 +109,10 @@ def main():
         volts, freq, peak, _ = die.find_vctrl(volts)
         f0, gain, q = die.filter_ac()
 
+        # the ratio moves with itot, so both readings are taken at the deck's 0.9 V
         die.set_conditions(SEARCH_TEMP, SEARCH_VDD)
         die.set_code(8, test_mode=False)
+        die.set_vctrl(0.9)
         ratio_measure = die.trim_ratio()
     finally:
         die.close()

@@ -153,7 +153,7 @@ class Plant:
         edges = measure.rising_edges(time[window], (rbp_p - rbp_n)[window], 0.0)
         return peak, measure.frequency(edges, len(edges) - 1)
 
-    def find_vctrl(self, guess, step=0.1, limit=8):
+    def find_vctrl(self, guess, step=0.1, limit=10):
         """vctrl at which the replica oscillates at the reference, by secant steps.
 
         The oscillator is started once from a supply ramp, as the silicon starts
@@ -169,6 +169,8 @@ class Plant:
             points.append((volts, freq, peak))
             if abs(freq / FREF - 1) < TARGET_BAND:
                 return volts, freq, peak, points
+            below = [point for point in points if point[1] < FREF]
+            above = [point for point in points if point[1] > FREF]
             if len(points) == 1:
                 volts = volts + step * (1 if freq < FREF else -1)
             else:
@@ -176,6 +178,13 @@ class Plant:
                 if f2 == f1:
                     raise measure.MeasureError("replica frequency does not move with vctrl")
                 volts = v2 + (FREF - f2) * (v2 - v1) / (f2 - f1)
+
+                # a secant step that leaves the bracket around 8 kHz is replaced by
+                # interpolation between the nearest points on each side
+                if below and above:
+                    (vb, fb, _), (va, fa, _) = max(below, key=lambda p: p[1]), min(above, key=lambda p: p[1])
+                    if not min(vb, va) < volts < max(vb, va):
+                        volts = vb + (FREF - fb) * (va - vb) / (fa - fb)
             volts = min(max(volts, 0.0), self.supply)
             self.set_vctrl(volts)
             self.resume(self.now + SETTLE + READ)

@@ -188,3 +188,89 @@ Running the whole circuit exposed faults that the plan's review did not cover. E
   code on every sample. The cause was the kit's m=N instances, whose copies share one mismatch draw. With
   every current-setting unit a device of its own, all ten samples meet the row (``core-mismatch``,
   ``kit-multiplier``).
+
+4. Review of the first circuit and of the revised plan
+======================================================
+
+The design review read the first circuit and then the revised plan, and reported the cases below (C for the
+circuit, P for the plan). The table gives each case with the change made, the test or run that covers it and
+its status. Figures name their run and source; "clean-clone run" is the ``.ci/run`` named in README section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 25 25 16
+
+   * - #
+     - Case
+     - Change
+     - Test or run
+     - Status
+   * - C1
+     - The noise deck took the root of ngspice's noise densities and printed 333 uV/rtHz.
+     - The deck reads the densities as they are.
+     - ``tests/test_noise.py`` (50 kohm gives 28.8 nV/rtHz; a factor of 2, a square or a root fail). The
+       noise row at tt. The planted fault ``gm1_small_pair`` (a small gm1 input pair) must fail that row.
+     - Fixed. The stretch row (100 nV/rtHz) is still missed.
+   * - C2
+     - The whole-circuit transient cost four to five times the deck without PFD, pump and loop filter.
+     - A hand-written PFD whose state nodes are charged through 5 nA units, so a 2 us step cannot skip its
+       set, clear and release, with ordinary full-rail gates around them.
+     - Timed pairs of 1.5 ms of the cold start at tt (``doc/failures/pfd-fast-latch-clear.md``);
+       ``benches/blocks/pll_charge.sp`` at the deck's own step control at three corners.
+     - Sequence right at three corners. Cost 2.4 times the forced deck, against 1.5: open.
+   * - C3
+     - Mismatch samples ended at the trim's rails, from m=N instances and 16 um2 units in the bias chain.
+     - Single devices; the chain cut to one matched stage (trim pfet outputs into one L=20 stack diode);
+       ota_gm2 tails and degeneration as L=20 stacks; cmfb cells with three times the loop gain.
+     - ``make mismatch`` (``doc/mismatch.md``, 30 seeds). The trimmed mismatch row.
+     - Ratio sigma 0.67% against 0.7% (schematic, tt).
+   * - C4
+     - The loop filter's resistor carried 1.66 nA against a 5.5 to 7.8 nA pump.
+     - A pfet pair driven through its wells with a 10 nA tail, C2 at C1/20, C1 as 11 separate units.
+     - ``benches/blocks/loopfilter_r.sp`` and ``pll_charge.sp`` at three corners. The lock row.
+     - Current at 0.6 V of 6.2 to 8.6 nA against at most 5.4 nA of pump; up and down within 7.2%. Lock
+       row: see README section 3.
+   * - C5
+     - At ss_cold the VCO comparator's inputs stayed above the pfet pair's range after power-up.
+     - A timer holds both inputs at vcm for 1.6 to 2.3 ms after power-up
+       (``doc/failures/system-ss-cold-no-lock.md``).
+     - ``benches/blocks/comparator_ramp.sp`` at three corners; the system bench at ss_cold.
+     - Clock clean from about 1.2 to 2.5 ms at three corners. The system deck at ss_cold locked in 11.14 ms
+       with only this change on the earlier circuit.
+   * - C6
+     - The trimmed error drifted from 27 C far beyond its 0.15% line, and the replica ran at 86 to 94 mV.
+     - Every vbn copy in one model bin (``doc/failures/gmc_bias-bin-tracking.md``).
+     - The tuned and trimmed rows at three corners; tuned prints the replica amplitude.
+     - Untrimmed error +1.94%, +1.18%, +0.49% (ss_cold, tt, ff_hot): drift up to 0.76%, open. Amplitude 48 to
+       73 mV, open.
+   * - C7
+     - The PFD and trim mirror were written by generators.
+     - Both hand-written, each trim weight as few devices as the matching allows; generators removed.
+     - No generated netlist and no m= in ``design/``.
+     - Fixed.
+   * - C8
+     - The test comparator's offset after autozero reached 4.5 mV, with 1.87 us of delay.
+     - Stage 3 and the output gate autozeroed, stages 2 and 3 at 1 uA.
+     - ``benches/blocks/comparator_test.sp`` with mismatch samples.
+     - Path delay 67 to 86 ns and path offset sigma 0.039 mV (20 samples, tt). A DC difference of the
+       coupled gates adds 0.80 mV sigma: open (``doc/failures/comparator-coupling-offset.md``).
+   * - P1
+     - The budget counted only the threshold term of the kit's mismatch.
+     - Budget kept on the threshold-only models that sign-off simulates; matched currents in L=20 stacks.
+     - ``make mismatch``.
+     - As C3.
+   * - P2
+     - The decision line had no room for the filter's own noise.
+     - 28 periods a step: autozero in periods 1 to 10, the decisions at the edges of periods 11 to 26 counted.
+     - ``tests/test_benches.py`` checks the window; the trimmed bench runs it.
+     - Bench done; the model's noise term is not built.
+   * - P3
+     - The loop margin left out C2, the sampling delay and the poles between vctrl and the replica tails.
+     - C2 at C1/20.
+     - ``benches/blocks/tail_ac.sp`` at three corners.
+     - First pole at 5.1 kHz (tt) and 5.0 kHz (ff_hot), against above 30 kHz: open.
+   * - P4
+     - The core's row could not run on the core alone.
+     - The resonators bench places four schematic cmfb cells and one gmc_bias around the extracted core.
+     - ``signoff run signoff/core.toml``.
+     - See README section 3.

@@ -22,7 +22,11 @@ The macro consists of the following blocks.
                                        └─► test comparator ─lead─► search logic
 
 Each leaf block is one SPICE subcircuit in `design/`; `core` holds the four ota_gm2 instances and all their
-MIM capacitors, `biquad` and `replica` the rest of each resonator, and `buntune` the top level.
+MIM capacitors, `biquad` and `replica` the rest of each resonator, and `buntune` the top level. The core is
+drawn by `layout/core.tcl` with the kit's device generators and is simulated from its extraction in every
+bench.
+
+![Drawn core](doc/figures/core_layout.png)
 
 ## 2. Pins
 
@@ -41,52 +45,66 @@ The macro has the following pins.
 
 ## 3. Results
 
-All figures below are from the schematic (no block is drawn yet) and come from one run of `.ci/run` on a clean
-clone of commit 29332c0 with an empty HOME, on 8 cores, which ended SIGNOFF OPEN with 10 of 20 items passed
-(run folders `build/signoff/buntune/spec/BENCH/CORNER`). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
-0 C, high R and C) and ff_hot (ff, 1.9 V, 70 C, low R and C).
+The figures below come from one run of `.ci/run` on a clean clone of commit c860c09 with an empty HOME, on 8
+cores, which took 23 minutes (1384 s) and ended SIGNOFF FAIL on signoff/buntune.toml only because three trimmed
+runs gave no figure and were not on the pending list (run folders `build/signoff/buntune/spec/BENCH/CORNER`).
+Every bench simulated the core from its extraction (signoff/core.toml, drawn by `layout/core.tcl`) and every
+other block from its schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, high R and C) and
+ff_hot (ff, 1.9 V, 70 C, low R and C).
 
 | Row (limit) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Whole circuit, gain on the 8 kHz fundamental (40 +- 1.5 dB) | 39.87 dB | no lock (33.49 dB) | 39.39 dB | system |
-| Lock from cold start (at most 15 ms) | 11.14 ms | no lock | 12.01 ms | system |
-| VCO against the reference, last 2 ms (within 0.1%) | -0.022% | +23.04% (vctrl at 1.69 V) | -0.017% | system |
-| Supply current, locked (at most 4 uA) | 3.06 uA | (tt only) | (tt only) | system |
-| Tuned f0 error, code 8 (within 4%) | +0.299% | +0.067% | +0.225% | tuned |
-| Tuned gain at resonance (40 +- 1.5 dB) | 39.89 dB | 40.48 dB | 39.40 dB | tuned |
-| Tuned Q | 4.95 | 4.89 | 5.02 | tuned |
-| vctrl for 8 kHz, code 8 (pump range 0.3 to 1.4 V) | 0.932 V | 0.938 V | 0.941 V | tuned |
-| Trimmed f0 error (within 1.5%) | +0.297%, code 8 | -1.013%, code 7 | +0.223%, code 8 | trimmed |
-| CMFB phase margin, worst of four loops (at least 45 deg) | 69.1 deg | 68.9 deg | 69.9 deg | cmfb |
-| Input-referred noise at 8 kHz, .noise estimate (at most 150 nV/rtHz, stretch 100) | 111.0 nV/rtHz | (tt only) | (tt only) | noise |
+| Whole circuit, gain on the 8 kHz fundamental (40 +- 1.5 dB) | 39.12 dB | 39.64 dB | 38.60 dB | system |
+| Lock from cold start (at most 15 ms) | 9.77 ms | 8.40 ms | 13.65 ms | system |
+| VCO against the reference, last 2 ms (within 0.1%) | +0.000% | -0.016% | +0.031% | system |
+| Supply current, locked (at most 4 uA) | 3.95 uA | (4.10 uA, tt only) | (4.01 uA, tt only) | system |
+| Tuned f0 error, code 8 (within 4%) | +1.18% | +1.94% | +0.49% | tuned |
+| Tuned gain at resonance (40 +- 1.5 dB) | 39.35 dB | 39.94 dB | 38.85 dB | tuned |
+| Tuned Q | 4.26 | 4.42 | 4.17 | tuned |
+| Replica amplitude, tuned | 62.2 mV | 73.3 mV | 47.7 mV | tuned |
+| vctrl for 8 kHz, code 8 (pump range 0.3 to 1.4 V) | 1.052 V | 1.065 V | 1.109 V | tuned |
+| Trimmed f0 error (within 1.5%) | +0.14%, code 7 | no figure (control search did not converge) | -0.65%, code 7 | trimmed |
+| CMFB phase margin, worst of four loops (at least 45 deg) | 54.3 deg | 55.3 deg | 53.7 deg | cmfb |
+| Input-referred noise at 8 kHz, .noise estimate (at most 150 nV/rtHz, stretch 100) | 102.7 nV/rtHz | (tt only) | (tt only) | noise |
+| Drawn core alone, filter f0 against the replica's (within 4%) | -0.40% | +0.30% | -1.18% | resonators (core.toml) |
 
-The trimmed mismatch row runs five samples of the tt process at 0 C and at 70 C (limit 1.5%). Each sample's
-search found the code whose AC f0 is nearest 8 kHz, and every sample meets the row.
+The trimmed mismatch row runs five samples of the tt process at 0 C and at 70 C (limit 1.5%). Three runs at
+70 C gave no figure: samples 1 and 5 stopped at the bench's same-die check, which compared trim ratios read at
+two different control voltages (corrected since), and sample 4 found the filter's AC peak at the edge of its
+sweep. Sample 1 also needed vctrl = 1.45 V, above the pump's range.
 
 | Sample | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|
-| 0 C | -1.14%, code 13 | +0.57%, code 2 | +0.36%, code 5 | -0.07%, code 3 | +0.64%, code 5 |
-| 70 C | +0.83%, code 13 | -0.25%, code 2 | +0.33%, code 5 | -0.29%, code 3 | +0.36%, code 5 |
+| 0 C | -0.65%, code 7 | -0.20%, code 8 | +0.32%, code 7 | -0.63%, code 6 | -0.44%, code 7 |
+| 70 C | no figure | +0.16%, code 8 | +0.26%, code 7 | no figure | no figure |
 
-At ss_cold the loop does not lock (`doc/failures/system-ss-cold-no-lock.md`), and the gain printed there is
-that of a filter tuned 23% high. The replica oscillates at 88 mV peak at tt, 94 mV at ss_cold and 84 mV at
-ff_hot in the tuned runs, above the designed 60 mV.
+The drawn core passes DRC (Magic and the kit's KLayout deck) and LVS, and signoff/core.toml ends SIGNOFF PASS,
+with its planted layout fault caught by LVS. The spread of the untrimmed filter-to-replica f0 ratio is 0.67%
+(1 sigma, 30 seeds, schematic, `make mismatch`, `doc/mismatch.md`).
 
-The two figures below are written by `doc/plots.py` (`make plots`) from the tuned and system runs at tt of the
-run named above. The loop hunts for about 9 ms before it settles, a sign of the loop filter's slew-limited
-resistor (`doc/failures/loopfilter-slew-limit.md`).
+The figure of the filter response and the cold start below are from an earlier circuit (commit 29332c0) and
+were not redrawn from this run.
 
 ![Filter response at code 8, tt](doc/figures/filter_response.png)
 
 ![Cold start at tt](doc/figures/cold_start.png)
 
-The whole `.ci/run` named above took 77 minutes (4629 s) on 8 cores, of which `signoff run` took 4560 s, far
-above the 30 minutes aimed at. Its runs took, by the times of their run folders: system 38 minutes at tt, 46
-at ff_hot and 9 at ss_cold (where the post stops early); trimmed 12 minutes at tt, 12 to 37 minutes on the
-mismatch samples, 29 and 32 minutes at ff_hot and ss_cold; tuned 2 to 20 minutes; noise 34 s; cmfb 4 s. The
-runs add up to about 390 CPU minutes, so a 2-core machine would need over three hours. The unit devices
-that replaced the kit's m=N groups (`doc/failures/kit-multiplier.md`) roughly doubled the cost: the same
-clean-clone run before them took 38 minutes and about 210 CPU minutes.
+The table below gives each bench's wall time in that run, with eight runs sharing the machine, and the time
+points and Newton iterations that `rusage all` reported at the end of each tt run.
+
+| Bench | Runs | Wall time each | Time points, tt | Newton iterations, tt |
+|---|---|---|---|---|
+| system | 3 | 10 to 14 min | 28954 | 390961 |
+| trimmed | 13 | 5 to 9 min | 21618 | 138650 |
+| tuned | 3 | 51 to 83 s | 5648 | 30370 |
+| noise | 1 | 36 s | (no transient) | 17471 |
+| cmfb | 3 | 3 s | (no transient) | 499 |
+| resonators (core.toml) | 3 | under 15 s | (no transient) | not read |
+
+The system transient takes 13.5 Newton iterations a point, against 2 to 5 for a healthy one, and the deck
+costs 2.4 times the same deck with vctrl forced and no PFD, pump or loop filter
+(`doc/failures/pfd-fast-latch-clear.md`). The runs add up to about 115 CPU minutes, so a 2-core machine needs
+about an hour.
 
 ## 4. Use
 
@@ -99,11 +117,15 @@ and the tests of the measurement code and the benches run with
 
     make test
 
-`make signoff` runs every bench at every corner, as CI does, and `make pending` lists what is not met yet.
+`make signoff` draws the core and runs every bench at every corner, `make core` signs off the drawn core alone
+(DRC, LVS, extraction and the resonators row), and `make pending` lists what is not met yet. `make mismatch`
+gives the spread of the untrimmed filter-to-replica f0 ratio over 30 seeds (`doc/mismatch.md`), and
+`make crossings` runs the block benches at the crossed corners into `doc/crossings.md`.
 
 ## 5. Tools
 
-The project needs ngspice 45, Python 3 with NumPy and pytest, GNU make and `signoff`, the sign-off command
+The project needs ngspice 45, Magic 8.3 with the sky130A PDK, Python 3 with NumPy and pytest, GNU make and
+`signoff`, the sign-off command
 installed on the machine (`signoff help`). `signoff run signoff/buntune.toml` judges every row of the
 specification; only a run whose last line is SIGNOFF PASS is signed off. Until then the rows still open stand
 in `signoff/pending` with their figures and reasons.
@@ -112,12 +134,13 @@ in `signoff/pending` with their figures and reasons.
 
 | Folder | Contents |
 |---|---|
-| `design/` | one subcircuit a file; `design/generate/` writes the netlists marked as generated |
-| `benches/` | sign-off benches (`system`, `tuned`, `trimmed`, `noise`, `cmfb`) and block benches in `blocks/` |
+| `design/` | one subcircuit a file |
+| `layout/` | the Magic script that draws the core, and the script that plots it |
+| `benches/` | sign-off benches (`system`, `tuned`, `trimmed`, `noise`, `cmfb`, and `resonators` for the core), the mismatch bench in `mismatch/` and block benches in `blocks/` |
 | `buntune/` | measurement code and the bench driver for one ngspice session |
-| `signoff/` | configuration, the locked limits, the pending list |
+| `signoff/` | configurations of the macro and of the drawn core, the locked limits, the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted bugs in `tests/faults/` |
-| `doc/` | design review and notes on design failures |
+| `doc/` | design review, mismatch results and notes on design failures |
 
 ## 7. Benches
 
@@ -131,3 +154,4 @@ ngspice session on one netlist, and only temperature, supply, sources and analys
 | trimmed | command | The same search at 27 C and 1.8 V, then the four-step search in one transient with the test comparator in the loop (28 reference periods a step, autozero in periods 1 to 10, majority of the 16 samples of periods 11 to 26, which two flip-flops deliver to the logic by the step's end, half a unit off), then the control search and AC at the corner with the code found. The reference pin is held low during the search so the phase detector rests; each sample is read where the reference's rising edge would cross mid-rail. |
 | noise | deck | Tunes the filter to 8 kHz by the phase of its output, then .noise at 8 kHz. An estimate: the clocked blocks add no noise in it. |
 | cmfb | deck | Opens each of the four common-mode loops at its control line and prints the worst phase margin. |
+| resonators | deck (core.toml) | The extracted core with four schematic cmfb cells and one gmc_bias feeding both resonators, the filter's bp nodes loaded with 2 pF. Scales the bias until the replica resonator sits at 8 kHz in AC and prints the filter's f0 against it. |
