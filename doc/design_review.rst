@@ -229,7 +229,7 @@ its status. Figures name their run and source; "clean-clone run" is the ``.ci/ru
      - A pfet pair driven through its wells with a 10 nA tail, C2 at C1/20, C1 as 11 separate units.
      - ``benches/blocks/loopfilter_r.sp`` and ``pll_charge.sp`` at three corners. The lock row.
      - Current at 0.6 V of 6.2 to 8.6 nA against at most 5.4 nA of pump; up and down within 7.2%. Lock
-       row: see README section 3.
+       row met at three corners: 9.77, 8.40 and 13.65 ms.
    * - C5
      - At ss_cold the VCO comparator's inputs stayed above the pfet pair's range after power-up.
      - A timer holds both inputs at vcm for 1.6 to 2.3 ms after power-up
@@ -273,4 +273,4 @@ its status. Figures name their run and source; "clean-clone run" is the ``.ci/ru
      - The core's row could not run on the core alone.
      - The resonators bench places four schematic cmfb cells and one gmc_bias around the extracted core.
      - ``signoff run signoff/core.toml``.
-     - See README section 3.
+     - Met on the extracted core: -0.40%, +0.30%, -1.18% at tt, ss_cold, ff_hot.

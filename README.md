@@ -45,12 +45,11 @@ The macro has the following pins.
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit c860c09 with an empty HOME, on 8
-cores, which took 23 minutes (1384 s) and ended SIGNOFF FAIL on signoff/buntune.toml only because three trimmed
-runs gave no figure and were not on the pending list (run folders `build/signoff/buntune/spec/BENCH/CORNER`).
-Every bench simulated the core from its extraction (signoff/core.toml, drawn by `layout/core.tcl`) and every
-other block from its schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, high R and C) and
-ff_hot (ff, 1.9 V, 70 C, low R and C).
+The figures below come from one run of `.ci/run` on a clean clone of commit e48adde with an empty HOME, on 8
+cores, which exited 0 in 34 minutes (2013 s). signoff/core.toml ended SIGNOFF PASS and signoff/buntune.toml
+SIGNOFF OPEN with 12 of 20 items passed (run folders `build/signoff/buntune/spec/BENCH/CORNER`). Every bench
+simulated the core from its extraction and every other block from its schematic. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.7 V, 0 C, high R and C) and ff_hot (ff, 1.9 V, 70 C, low R and C).
 
 | Row (limit) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
@@ -63,20 +62,20 @@ ff_hot (ff, 1.9 V, 70 C, low R and C).
 | Tuned Q | 4.26 | 4.42 | 4.17 | tuned |
 | Replica amplitude, tuned | 62.2 mV | 73.3 mV | 47.7 mV | tuned |
 | vctrl for 8 kHz, code 8 (pump range 0.3 to 1.4 V) | 1.052 V | 1.065 V | 1.109 V | tuned |
-| Trimmed f0 error (within 1.5%) | +0.14%, code 7 | no figure (control search did not converge) | -0.65%, code 7 | trimmed |
+| Trimmed f0 error (within 1.5%) | +0.14%, code 7 | -0.13%, code 6 | -0.65%, code 7 | trimmed |
+| vctrl at the fused code (0.3 to 1.4 V) | 1.052 V | 1.065 V | 1.109 V | trimmed |
 | CMFB phase margin, worst of four loops (at least 45 deg) | 54.3 deg | 55.3 deg | 53.7 deg | cmfb |
 | Input-referred noise at 8 kHz, .noise estimate (at most 150 nV/rtHz, stretch 100) | 102.7 nV/rtHz | (tt only) | (tt only) | noise |
 | Drawn core alone, filter f0 against the replica's (within 4%) | -0.40% | +0.30% | -1.18% | resonators (core.toml) |
 
-The trimmed mismatch row runs five samples of the tt process at 0 C and at 70 C (limit 1.5%). Three runs at
-70 C gave no figure: samples 1 and 5 stopped at the bench's same-die check, which compared trim ratios read at
-two different control voltages (corrected since), and sample 4 found the filter's AC peak at the edge of its
-sweep. Sample 1 also needed vctrl = 1.45 V, above the pump's range.
+The trimmed mismatch row runs five samples of the tt process at 0 C and at 70 C (limit 1.5%). Sample 4 at
+70 C gave no figure, because the filter's AC peak lay at the edge of its sweep, and sample 1 at 70 C needed
+vctrl = 1.45 V, above the pump's range.
 
 | Sample | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|
 | 0 C | -0.65%, code 7 | -0.20%, code 8 | +0.32%, code 7 | -0.63%, code 6 | -0.44%, code 7 |
-| 70 C | no figure | +0.16%, code 8 | +0.26%, code 7 | no figure | no figure |
+| 70 C | -0.40%, code 7 | +0.16%, code 8 | +0.26%, code 7 | no figure | -0.25%, code 7 |
 
 The drawn core passes DRC (Magic and the kit's KLayout deck) and LVS, and signoff/core.toml ends SIGNOFF PASS,
 with its planted layout fault caught by LVS. The spread of the untrimmed filter-to-replica f0 ratio is 0.67%
@@ -90,21 +89,23 @@ were not redrawn from this run.
 ![Cold start at tt](doc/figures/cold_start.png)
 
 The table below gives each bench's wall time in that run, with eight runs sharing the machine, and the time
-points and Newton iterations that `rusage all` reported at the end of each tt run.
+points and Newton iterations that `rusage all` reported at the end of each tt run of the clean-clone run of
+c860c09, whose circuits were the same.
 
 | Bench | Runs | Wall time each | Time points, tt | Newton iterations, tt |
 |---|---|---|---|---|
-| system | 3 | 10 to 14 min | 28954 | 390961 |
-| trimmed | 13 | 5 to 9 min | 21618 | 138650 |
-| tuned | 3 | 51 to 83 s | 5648 | 30370 |
-| noise | 1 | 36 s | (no transient) | 17471 |
-| cmfb | 3 | 3 s | (no transient) | 499 |
-| resonators (core.toml) | 3 | under 15 s | (no transient) | not read |
+| system | 3 | 13 to 19 min | 28954 | 390961 |
+| trimmed | 13 | 8 to 12 min | 21618 | 138650 |
+| tuned | 3 | 2 to 3 min | 5648 | 30370 |
+| noise | 1 | 48 s | (no transient) | 17471 |
+| cmfb | 3 | under 10 s | (no transient) | 499 |
+| resonators (core.toml) | 3 | under 20 s | (no transient) | not read |
 
-The system transient takes 13.5 Newton iterations a point, against 2 to 5 for a healthy one, and the deck
-costs 2.4 times the same deck with vctrl forced and no PFD, pump or loop filter
-(`doc/failures/pfd-fast-latch-clear.md`). The runs add up to about 115 CPU minutes, so a 2-core machine needs
-about an hour.
+The same benches took about a third less wall time in the run of c860c09 (23 minutes in all), where fewer
+runs overlapped. The system transient takes 13.5 Newton iterations a point, against 2 to 5 for a healthy one,
+and the deck costs 2.4 times the same deck with vctrl forced and no PFD, pump or loop filter
+(`doc/failures/pfd-fast-latch-clear.md`). The runs add up to 115 to 190 CPU minutes (the two clean-clone runs), so a 2-core machine needs
+well over an hour.
 
 ## 4. Use
 
