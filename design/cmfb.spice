@@ -39,7 +39,7 @@ xmob o1  dump vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=20 ad=2.552 as=2.552 pd=18
 * loops to 29 degrees.
 xmd ctl ctl vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
-* phase lead
+* phase advance
 * 0.6 pF from each input into ctl bypasses the ctl and mirror poles. The
 * differential currents cancel at ctl, so each resonator node sees 0.6 pF more,
 * equal in filter and replica. Caps on the pair sources did the same, but the

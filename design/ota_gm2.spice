@@ -15,7 +15,7 @@ xm1b outn inn sb vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 p
 * the model's Gm has a cusp that AC and the oscillating replica see differently.
 * Two L=20 devices in series per half, since the kit has no longer nfet. W=5.3
 * sets Gm to 0.3095 uS at 85 nA and keeps it within 0.3% over +-90 mV at tt.
-* Their channel capacitance leads Gm by 10 mrad at 8 kHz, which lowers the
+* Their channel capacitance advances the phase of Gm by 10 mrad at 8 kHz, which lowers the
 * filter's Q by 9% against the W=1.4 L=8 cell.
 xmra1 sa  vcm ra  vss sky130_fd_pr__nfet_01v8 w=5.3 l=20 ad=1.537 as=1.537 pd=11.18 ps=11.18
 xmra2 ra  vcm m   vss sky130_fd_pr__nfet_01v8 w=5.3 l=20 ad=1.537 as=1.537 pd=11.18 ps=11.18

@@ -53,7 +53,7 @@ set out build/layout/core.gds
 if {[info exists env(CORE_GDS)]} {set out $env(CORE_GDS)}
 
 # ============================================================================
-# Drawing helpers
+# Drawing procedures
 # ============================================================================
 
 snap internal

@@ -45,7 +45,7 @@ The table below gives the 1-sigma spread of the untrimmed filter-to-replica f0 r
 | common-mode loop offsets | none | 4.80% | 3.39% | 0.53% |
 | total | 0.7% | 6.20% | 3.38% | 0.67% |
 
-The fitted slopes are -0.48, -0.58, +0.58 and +0.73% per mV for the filter bp, filter lp, replica bp and replica lp nodes, and the node common mode spreads by 0.45 mV to 0.51 mV (1 sigma) against vcm. The nominal ratio is +0.85% (filter 7248.1 Hz, replica 7186.4 Hz at 85 nA), and the mean over the seeds is +0.82%. Both resonators sit about 8% lower than before, because each node now carries the cmfb's sense gate and 0.6 pF of lead capacitance. The Gm spread of a single ota_gm2 is given below (python3 benches/mismatch/ota_gm2.py, 30 copies per seed, inputs and outputs at vcm, vbn = 0.5007 V).
+The fitted slopes are -0.48, -0.58, +0.58 and +0.73% per mV for the filter bp, filter lp, replica bp and replica lp nodes, and the node common mode spreads by 0.45 mV to 0.51 mV (1 sigma) against vcm. The nominal ratio is +0.85% (filter 7248.1 Hz, replica 7186.4 Hz at 85 nA), and the mean over the seeds is +0.82%. Both resonators sit about 8% lower than before, because each node now carries the cmfb's sense gate and 0.6 pF of phase-advance capacitance. The Gm spread of a single ota_gm2 is given below (python3 benches/mismatch/ota_gm2.py, 30 copies per seed, inputs and outputs at vcm, vbn = 0.5007 V).
 
 | Seed | Gm sigma |
 |---|---|
@@ -83,4 +83,4 @@ The tuned bench gives the figures below with the present cell (signoff sim signo
 
 ## 5. Open items
 
-The total of 0.67% meets the 0.7% budget with little margin, and the common-mode loops still take 0.53% of it. The sense pairs (0.27 mV) and the ctl diode (0.31 mV of node common mode) are the largest parts left. A two-thirds copy with 2 pF of lead capacitance per input gave about 0.35 mV per loop, but it moved both resonators down by 16% and pushed vctrl to 1.165 V at tt, so it was not kept. The larger ota_gm2 degeneration also leads Gm by 10 mrad at 8 kHz, which lowers the filter's Q by about 9%, and the cmfb's lead capacitance lowers it further to 4.26. The gain at ff_hot keeps only 0.35 dB from its lower limit.
+The total of 0.67% meets the 0.7% budget with little margin, and the common-mode loops still take 0.53% of it. The sense pairs (0.27 mV) and the ctl diode (0.31 mV of node common mode) are the largest parts left. A two-thirds copy with 2 pF of phase-advance capacitance per input gave about 0.35 mV per loop, but it moved both resonators down by 16% and pushed vctrl to 1.165 V at tt, so it was not kept. The larger ota_gm2 degeneration also advances the phase of Gm by 10 mrad at 8 kHz, which lowers the filter's Q by about 9%, and the cmfb's phase-advance capacitance lowers it further to 4.26. The gain at ff_hot keeps only 0.35 dB from its lower limit.

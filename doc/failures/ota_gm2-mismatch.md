@@ -20,4 +20,4 @@ An input device's offset moves its source, and with it the degeneration's VGS, l
 
 Fixed. The tails are stacks of two L = 20 um devices (21.3 um wide for three units, 28.35 um for four, 18 times the former area), the degeneration halves are stacks of two W = 5.3 um, L = 20 um devices, and the input pair is W = 8 um, L = 20 um. Gm is 309.6 nS at the 85 nA operating point as before and stays within 0.26% over ±90 mV. The same deck (python3 benches/mismatch/ota_gm2.py, schematic) gives 0.410%, 0.373% and 0.267% with seeds 1 to 3, which is 0.351% over the 90 copies.
 
-Open. The larger degeneration leads Gm by 10 mrad at 8 kHz against −0.5 mrad before, and the filter's Q fell from 4.95 to 4.50 and its gain from 39.89 dB to 39.14 dB (tuned bench, tt, schematic). A 15 x 15 um MIM capacitor from each input to its source cancelled the lead in AC, but the supply-ramp transient of the replica then took 235,000 Newton iterations in its first millisecond against 1,100 and the tuned bench did not finish in 15 minutes, so it was removed. The Q is to be restored through ota_gm4.
+Open. The larger degeneration advances the phase of Gm by 10 mrad at 8 kHz against −0.5 mrad before, and the filter's Q fell from 4.95 to 4.50 and its gain from 39.89 dB to 39.14 dB (tuned bench, tt, schematic). A 15 x 15 um MIM capacitor from each input to its source cancelled the phase advance in AC, but the supply-ramp transient of the replica then took 235,000 Newton iterations in its first millisecond against 1,100 and the tuned bench did not finish in 15 minutes, so it was removed. The Q is to be restored through ota_gm4.

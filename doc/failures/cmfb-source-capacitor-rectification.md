@@ -1,4 +1,4 @@
-# cmfb: lead capacitors on the pair sources shift the replica
+# cmfb: phase-advance capacitors on the pair sources shift the replica
 
 ## 1. Failure
 
@@ -10,4 +10,4 @@ The capacitors hold each pair's source still at f0. Each sense device then sees 
 
 ## 3. Fix
 
-Fixed. The lead capacitors go from the cmfb inputs to ctl instead, so the pair sources follow the input as before and the two pairs' responses to the swing cancel. The tuned bench at tt now gives +1.18% (schematic).
+Fixed. The phase-advance capacitors go from the cmfb inputs to ctl instead, so the pair sources follow the input as before and the two pairs' responses to the swing cancel. The tuned bench at tt now gives +1.18% (schematic).
