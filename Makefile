@@ -14,7 +14,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # ---- Whole circuit from a cold start at typical -----------------------------------
-system:
+# Every bench simulates the drawn core, so the core is drawn first.
+system: layout
 	signoff sim $(CONFIG) system --corner tt
 
 # ---- Drawn core ---------------------------------------------------------------------
@@ -46,6 +47,6 @@ cases:
 
 # ---- Datasheet figures from the last sign-off run -----------------------------------
 RUNS := build/signoff/buntune/spec
-plots:
+plots: layout
 	$(PYTHON) doc/plots.py $(RUNS)/tuned/tt $(RUNS)/system/tt
 	$(PYTHON_EXE) layout/plot.py

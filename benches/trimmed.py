@@ -108,6 +108,7 @@ def main():
         die.set_code(code, test_mode=False)
         volts, freq, peak, _ = die.find_vctrl(volts)
         f0, gain, q = die.filter_ac()
+        print(f"AC operating point at the corner by {die.op_method}")
 
         # the ratio moves with itot, so both readings are taken at the deck's 0.9 V
         die.set_conditions(SEARCH_TEMP, SEARCH_VDD)

@@ -21,6 +21,7 @@ def main():
         for step, (v, f, a) in enumerate(points):
             print(f"step {step}: vctrl {v:.4f} V, replica {f:.2f} Hz, {a * 1e3:.1f} mV peak")
         f0, gain, q = die.filter_ac()
+        print(f"AC operating point by {die.op_method}")
     finally:
         die.close()
     print(f"vctrl_v = {volts:.4f}")

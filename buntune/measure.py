@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 
 import numpy as np
 
@@ -42,6 +43,40 @@ def read_wrdata(path, columns):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value is not finite")
     return table
+
+
+def operating_point_method(log):
+    """How ngspice reached an operating point, from the lines it printed.
+
+    Returns "newton", "gmin" or "source" for a converged DC solution and
+    "transient" where every DC method failed and ngspice settled for the end
+    of a short transient, which need not be a state of the circuit at all.
+    """
+    if re.search(r"transient op failed", log, re.IGNORECASE):
+        raise MeasureError("operating point not found: the transient operating point failed too")
+    if "Transient op started" in log:
+        if "Transient op finished successfully" not in log:
+            raise MeasureError("operating point not found: the transient operating point did not finish")
+        return "transient"
+    if re.search(r"source stepping completed", log, re.IGNORECASE):
+        return "source"
+    if re.search(r"gmin stepping completed", log, re.IGNORECASE):
+        return "gmin"
+    if re.search(r"stepping failed", log, re.IGNORECASE):
+        raise MeasureError("operating point not found: gmin and source stepping failed")
+    return "newton"
+
+
+def check_common_mode(levels, reference, band):
+    """Every node pair's common mode within `band` of `reference`.
+
+    `levels` maps a name to the two voltages of a differential node.
+    """
+    for name, (plus, minus) in levels.items():
+        common = 0.5 * (plus + minus)
+        if not math.isfinite(common) or abs(common - reference) > band:
+            raise MeasureError(f"{name} common mode at {common:.3f} V, "
+                               f"{(common - reference) * 1e3:+.0f} mV from its {reference:.3f} V reference")
 
 
 def read_ac(path):

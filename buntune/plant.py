@@ -57,6 +57,13 @@ xdut vdd 0 inp inn outp outn ref iref trim3 trim2 trim1 trim0 test_en
 .end
 """
 
+# ngspice's own fallback, a 10 us transient, ends in no state of this circuit; the
+# second setting starts from a 1 ms ramp of every source and runs 4 ms, as a power-up
+OPTRAN_DEFAULT = "optran 1 1 1 100n 10u 0"
+OPTRAN_POWER_UP = "optran 0 0 0 2u 4m 1m"
+COMMON_MODE_BAND = 0.05      # filter nodes against their cmfb reference
+FILTER_NODES = {"bp": ("v(outp)", "v(outn)"), "lp": ("v(xdut.flpp)", "v(xdut.flpn)")}
+
 # the tail diode of each gmc_bias, filter then replica, which carries its whole ibin
 DIODE_UNITS = 1
 DIODES = [[f"@m.xdut.{block}.xbias.xmd1.msky130_fd_pr__nfet_01v8[id]"] for block in ("xbq", "xrep")]
@@ -84,6 +91,7 @@ class Plant:
         self.supply = self.vdd
         self.ramp = True
         self.pins = {pin: 0.0 for pin in PINS}
+        self.op_method = None
 
     # ---- Settings ----------------------------------------------------------------
 
@@ -192,19 +200,63 @@ class Plant:
 
     # ---- Small-signal and operating point ---------------------------------------------
 
+    def operating_point(self):
+        """A DC state that the small-signal analyses can trust.
+
+        The state is read back and the filter's common modes checked, and a
+        failure names its cause. The optran setting that found the state stays
+        in force for the analysis that follows, which repeats the same search,
+        until restore_operating_point.
+        """
+        # the transient's stop conditions and saves would act on the op too
+        self.session.send(["delete all"])
+        for setting in (OPTRAN_DEFAULT, OPTRAN_POWER_UP):
+            self.session.send([setting])
+            method = measure.operating_point_method(self.session.send(["op"]))
+            if method != "transient" or setting == OPTRAN_POWER_UP:
+                break
+        levels = self.voltages([node for pair in FILTER_NODES.values() for node in pair] + ["v(xdut.fvcm)"])
+        reference = levels.pop()
+        pairs = {f"filter {name} node": (levels[2 * k], levels[2 * k + 1]) for k, name in enumerate(FILTER_NODES)}
+        try:
+            measure.check_common_mode(pairs, reference, COMMON_MODE_BAND)
+        except measure.MeasureError as error:
+            self.restore_operating_point()
+            raise measure.MeasureError(f"operating point ({method}) holds no working filter: {error}")
+        self.op_method = method
+        return method
+
+    def restore_operating_point(self):
+        self.session.send([OPTRAN_DEFAULT])
+
+    def voltages(self, nodes):
+        values = []
+        for node in nodes:
+            text = self.session.send([f"print {node}"])
+            found = [line for line in text.splitlines() if "=" in line]
+            if not found:
+                raise SimulationError(f"no value for {node}")
+            values.append(float(found[-1].split("=")[1]))
+        return values
+
     def filter_ac(self):
         """f0, gain at f0 and Q of the filter from an AC sweep (source to outputs)."""
         ramp = self.ramp
         self.set_conditions(self.temp, self.supply, ramp=False)
-        self.session.send(["delete all", "ac dec 400 2k 32k"])
+        method = self.operating_point()
+        text = self.session.send(["delete all", "ac dec 400 2k 32k"])
+        self.restore_operating_point()
+        if measure.operating_point_method(text) != method:
+            raise measure.MeasureError("the AC analysis found another operating point than the one checked")
         table = self.session.table("filter_ac", ["v(outp)-v(outn)"], columns_each=3)
         self.set_conditions(self.temp, self.supply, ramp=ramp)
         freq = table[:, 0]
         return measure.bandpass(freq, table[:, 1] + 1j * table[:, 2])
 
     def currents(self, devices):
-        """Drain currents of kit devices after an operating point."""
-        self.session.send(["op"])
+        """Drain currents of kit devices at a checked operating point."""
+        self.operating_point()
+        self.restore_operating_point()
         values = []
         for device in devices:
             text = self.session.send([f"print {device}"])

@@ -1,0 +1,83 @@
+# ----------------------------------------------------------------------------
+# test_operating_point.py    Checked operating points before AC
+# ----------------------------------------------------------------------------
+
+import pathlib
+
+import pytest
+
+from buntune import measure, plant
+from buntune.measure import MeasureError
+from buntune.session import Session
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+HEADER = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nUsing SPARSE 1.3 as Direct Linear Solver\n"
+
+
+# ---- Convergence read from ngspice's messages ---------------------------------
+
+@pytest.mark.parametrize("lines, method", [
+    ("", "newton"),
+    ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+     "Note: True gmin stepping completed\n", "gmin"),
+    ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+     "Note: Starting source stepping\nNote: Source stepping completed\n", "source"),
+    ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+     "Note: Transient op started\nNote: Transient op finished successfully\n", "transient"),
+])
+def test_convergence_method(lines, method):
+    assert measure.operating_point_method(HEADER + lines + "No. of Data Rows : 1\n") == method
+
+
+@pytest.mark.parametrize("lines", [
+    "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n",
+    "Warning: source stepping failed\nNote: Transient op started\n"
+    "Error: Transient op failed, timestep too small\n",
+    "Note: Transient op started\n",
+])
+def test_failed_operating_point_fails(lines):
+    with pytest.raises(MeasureError):
+        measure.operating_point_method(HEADER + lines)
+
+
+# ---- State check ------------------------------------------------------------------
+
+def test_common_mode_inside_the_band_passes():
+    measure.check_common_mode({"bp": (0.91, 0.93), "lp": (0.88, 0.90)}, 0.90, 0.05)
+
+
+@pytest.mark.parametrize("pair", [(0.90, 0.70), (0.70, 0.90), (1.10, 1.02)])
+def test_common_mode_off_its_reference_fails(pair):
+    with pytest.raises(MeasureError):
+        measure.check_common_mode({"bp": (0.90, 0.90), "lp": pair}, 0.90, 0.05)
+
+
+# ---- The plant's method on a live ngspice session ------------------------------------
+
+def probe(tmp_path, clamped):
+    text = (CASES / "op_filter.sp").read_text()
+    if not clamped:
+        text = text.replace("dclamp outp clamp dmod", "* no clamp")
+    deck = tmp_path / "op_filter.sp"
+    deck.write_text(text)
+    die = plant.Plant.__new__(plant.Plant)
+    die.session = Session(deck, tmp_path, tmp_path / "op_filter.log")
+    return die
+
+
+def test_working_filter_state_passes(tmp_path):
+    die = probe(tmp_path, clamped=False)
+    try:
+        assert die.operating_point() == "newton"
+    finally:
+        die.close()
+
+
+def test_dead_filter_state_fails_with_its_cause(tmp_path):
+    die = probe(tmp_path, clamped=True)
+    try:
+        with pytest.raises(MeasureError, match="filter bp node common mode"):
+            die.operating_point()
+    finally:
+        die.close()
