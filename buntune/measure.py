@@ -79,6 +79,16 @@ def check_common_mode(levels, reference, band):
                                f"{(common - reference) * 1e3:+.0f} mV from its {reference:.3f} V reference")
 
 
+def check_ratio(name, numerator, denominator, expected, band):
+    """numerator/denominator within `band` (relative) of `expected`."""
+    if not (denominator > 0 and numerator > 0):
+        raise MeasureError(f"{name}: no current ({numerator:.3g}, {denominator:.3g})")
+    ratio = numerator / denominator
+    if abs(ratio / expected - 1) > band:
+        raise MeasureError(f"{name} {ratio:.4f} against {expected:.4f} for the code")
+    return ratio
+
+
 def read_ac(path):
     """Frequency and complex response from `wrdata` of one complex vector."""
     table = read_ac_columns(path, 1)

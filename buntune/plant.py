@@ -62,6 +62,7 @@ xdut vdd 0 inp inn outp outn ref iref trim3 trim2 trim1 trim0 test_en
 OPTRAN_DEFAULT = "optran 1 1 1 100n 10u 0"
 OPTRAN_POWER_UP = "optran 0 0 0 2u 4m 1m"
 COMMON_MODE_BAND = 0.05      # filter nodes against their cmfb reference
+RATIO_BAND = 0.03            # trim mirror ratio against its code, far outside its 0.15% sigma
 FILTER_NODES = {"bp": ("v(outp)", "v(outn)"), "lp": ("v(xdut.flpp)", "v(xdut.flpn)")}
 
 # the tail diode of each gmc_bias, filter then replica, which carries its whole ibin
@@ -91,41 +92,74 @@ class Plant:
         self.supply = self.vdd
         self.ramp = True
         self.pins = {pin: 0.0 for pin in PINS}
+        self.vctrl = 0.9
+        self.diodes = DIODES
+        self.reference = True
+        self.tone = False
         self.op_method = None
 
     # ---- Settings ----------------------------------------------------------------
 
     def set_conditions(self, temp, vdd, ramp=True):
         """Temperature and supply; with ramp, every transient starts cold."""
-        start = 0 if ramp else vdd
-        self.session.send([f"option temp={temp}", f"alter @vsup[pwl] = [ 0 {start} 1e-4 {vdd} ]",
-                           f"alter @iiref[pwl] = [ 0 {2e-8 if not ramp else 0} 1e-4 2e-8 ]"])
         self.supply = vdd
         self.temp = temp
         self.ramp = ramp
+        self.session.send(self.condition_lines())
+
+    def condition_lines(self):
+        start = 0 if self.ramp else self.supply
+        return [f"option temp={self.temp}", f"alter @vsup[pwl] = [ 0 {start} 1e-4 {self.supply} ]",
+                f"alter @iiref[pwl] = [ 0 {2e-8 if not self.ramp else 0} 1e-4 2e-8 ]"]
 
     def set_pins(self, **levels):
-        lines = []
-        for pin, level in levels.items():
-            self.pins[pin] = level
-            lines.append(f"alter v{pin} dc = {level * self.supply}")
-        self.session.send(lines)
+        self.pins.update(levels)
+        self.session.send([f"alter v{pin} dc = {levels[pin] * self.supply}" for pin in levels])
 
     def set_code(self, code, test_mode):
         bits = {f"{'code' if test_mode else 'trim'}{k}": (code >> k) & 1 for k in range(4)}
         self.set_pins(test_en=1 if test_mode else 0, **bits)
 
     def set_vctrl(self, volts):
+        self.vctrl = volts
         self.session.send([f"alter vctl dc = {volts}"])
 
     def set_reference(self, on):
         """Run or hold the reference clock; held, the detector stays idle."""
-        high = self.supply if on else 0.0
-        self.session.send([f"alter @vref[pulse] = [ 0 {high} {TREF / 2} 1e-6 1e-6 {TREF / 2 - 1e-6} {TREF} ]"])
+        self.reference = on
+        self.session.send(self.reference_lines())
+
+    def reference_lines(self):
+        high = self.supply if self.reference else 0.0
+        return [f"alter @vref[pulse] = [ 0 {high} {TREF / 2} 1e-6 1e-6 {TREF / 2 - 1e-6} {TREF} ]"]
 
     def set_tone(self, on):
-        peak = 0.25e-3 if on else 0.0
-        self.session.send([f"alter @vtone[sin] = [ 0 {peak} {FREF} {TREF / 2} 0 0 ]"])
+        self.tone = on
+        self.session.send(self.tone_lines())
+
+    def tone_lines(self):
+        peak = 0.25e-3 if self.tone else 0.0
+        return [f"alter @vtone[sin] = [ 0 {peak} {FREF} {TREF / 2} 0 0 ]"]
+
+    def restart(self):
+        """Reset the session and apply every setting again.
+
+        ngspice starts an operating point from the last solution it holds, so
+        after a transient at other conditions it can land on another state of
+        the bias. A reset clears that, and keeps the die's mismatch draw.
+        """
+        lines = ["reset"] + self.condition_lines() + self.reference_lines() + self.tone_lines()
+        lines += [f"alter v{pin} dc = {level * self.supply}" for pin, level in self.pins.items()]
+        lines += [f"alter vctl dc = {self.vctrl}", "delete all"]
+        self.session.send(lines)
+
+    def expected_ratio(self):
+        """ibf/ibr that the pins ask for: (72 + code)/80, half a unit less in test mode."""
+        if self.pins["test_en"]:
+            code = sum(int(self.pins[f"code{k}"]) << k for k in range(4))
+            return (72 + code - 0.5) / 80
+        code = sum(int(self.pins[f"trim{k}"]) << k for k in range(4))
+        return (72 + code) / 80
 
     # ---- Transient with stops --------------------------------------------------------
 
@@ -203,23 +237,25 @@ class Plant:
     def operating_point(self):
         """A DC state that the small-signal analyses can trust.
 
-        The state is read back and the filter's common modes checked, and a
-        failure names its cause. The optran setting that found the state stays
-        in force for the analysis that follows, which repeats the same search,
-        until restore_operating_point.
+        The search starts from a reset session, and the state found is read
+        back: the filter's common modes against their reference and the trim
+        mirror's ratio against the code. A failure names its cause. The optran
+        setting that found the state stays in force for the analysis that
+        follows, which repeats the same search, until restore_operating_point.
         """
-        # the transient's stop conditions and saves would act on the op too
-        self.session.send(["delete all"])
+        self.restart()
         for setting in (OPTRAN_DEFAULT, OPTRAN_POWER_UP):
             self.session.send([setting])
             method = measure.operating_point_method(self.session.send(["op"]))
             if method != "transient" or setting == OPTRAN_POWER_UP:
                 break
-        levels = self.voltages([node for pair in FILTER_NODES.values() for node in pair] + ["v(xdut.fvcm)"])
+        levels = self.values([node for pair in FILTER_NODES.values() for node in pair] + ["v(xdut.fvcm)"])
         reference = levels.pop()
         pairs = {f"filter {name} node": (levels[2 * k], levels[2 * k + 1]) for k, name in enumerate(FILTER_NODES)}
         try:
             measure.check_common_mode(pairs, reference, COMMON_MODE_BAND)
+            ibf, ibr = self.values(self.diodes[0] + self.diodes[1])
+            measure.check_ratio("trim mirror ratio ibf/ibr", ibf, ibr, self.expected_ratio(), RATIO_BAND)
         except measure.MeasureError as error:
             self.restore_operating_point()
             raise measure.MeasureError(f"operating point ({method}) holds no working filter: {error}")
@@ -229,13 +265,14 @@ class Plant:
     def restore_operating_point(self):
         self.session.send([OPTRAN_DEFAULT])
 
-    def voltages(self, nodes):
+    def values(self, names):
+        """Node voltages or device quantities of the last operating point."""
         values = []
-        for node in nodes:
-            text = self.session.send([f"print {node}"])
+        for name in names:
+            text = self.session.send([f"print {name}"])
             found = [line for line in text.splitlines() if "=" in line]
             if not found:
-                raise SimulationError(f"no value for {node}")
+                raise SimulationError(f"no value for {name}")
             values.append(float(found[-1].split("=")[1]))
         return values
 
@@ -257,21 +294,14 @@ class Plant:
         """Drain currents of kit devices at a checked operating point."""
         self.operating_point()
         self.restore_operating_point()
-        values = []
-        for device in devices:
-            text = self.session.send([f"print {device}"])
-            found = [line for line in text.splitlines() if "=" in line]
-            if not found:
-                raise SimulationError(f"no value for {device}")
-            values.append(float(found[-1].split("=")[1]))
-        return values
+        return self.values(devices)
 
     def trim_ratio(self):
-        """ibf/ibr from the operating point: the currents of the pfet diodes
+        """ibf/ibr from the operating point: the currents of the tail diodes
         that take ibf and ibr in the filter and the replica."""
         ramp = self.ramp
         self.set_conditions(self.temp, self.supply, ramp=False)
-        currents = self.currents(DIODES[0] + DIODES[1])
+        currents = self.currents(self.diodes[0] + self.diodes[1])
         ibf, ibr = sum(currents[:DIODE_UNITS]), sum(currents[DIODE_UNITS:])
         self.set_conditions(self.temp, self.supply, ramp=ramp)
         if ibr == 0:

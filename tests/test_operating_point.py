@@ -53,9 +53,19 @@ def test_common_mode_off_its_reference_fails(pair):
         measure.check_common_mode({"bp": (0.90, 0.90), "lp": pair}, 0.90, 0.05)
 
 
+@pytest.mark.parametrize("numerator, denominator", [(80e-9, 88e-9), (88e-9, 80e-9), (0.0, 80e-9)])
+def test_trim_ratio_off_its_code_fails(numerator, denominator):
+    with pytest.raises(MeasureError):
+        measure.check_ratio("ratio", numerator, denominator, 1.0, 0.03)
+
+
+def test_trim_ratio_at_its_code_passes():
+    assert measure.check_ratio("ratio", 79e-9, 80e-9, 79 / 80, 0.03) == pytest.approx(79 / 80)
+
+
 # ---- The plant's method on a live ngspice session ------------------------------------
 
-def probe(tmp_path, clamped):
+def probe(tmp_path, clamped, code=8):
     text = (CASES / "op_filter.sp").read_text()
     if not clamped:
         text = text.replace("dclamp outp clamp dmod", "* no clamp")
@@ -63,6 +73,11 @@ def probe(tmp_path, clamped):
     deck.write_text(text)
     die = plant.Plant.__new__(plant.Plant)
     die.session = Session(deck, tmp_path, tmp_path / "op_filter.log")
+    die.temp, die.supply, die.ramp = 27.0, 1.8, False
+    die.reference, die.tone, die.vctrl = True, False, 0.9
+    die.pins = {pin: 0.0 for pin in plant.PINS}
+    die.pins.update({f"trim{k}": (code >> k) & 1 for k in range(4)})
+    die.diodes = [["@rbf[i]"], ["@rbr[i]"]]
     return die
 
 
@@ -78,6 +93,16 @@ def test_dead_filter_state_fails_with_its_cause(tmp_path):
     die = probe(tmp_path, clamped=True)
     try:
         with pytest.raises(MeasureError, match="filter bp node common mode"):
+            die.operating_point()
+    finally:
+        die.close()
+
+
+def test_bias_state_off_the_code_fails(tmp_path):
+    # equal currents in filter and replica while the code asks for 76/80
+    die = probe(tmp_path, clamped=False, code=4)
+    try:
+        with pytest.raises(MeasureError, match="trim mirror ratio"):
             die.operating_point()
     finally:
         die.close()
