@@ -6,12 +6,13 @@
 .include $ROOT/design/biquad.spice
 .include $ROOT/design/replica.spice
 
-.param ib = 80n
+* near the tt lock current, so f0 sits near 8 kHz
+.param ib = 105n
 
-* supply and bias
+* supply and bias, sourced into the tail diodes
 vdd  vdd 0 {vdd}
-ibf  ibf 0 {ib}
-ibr  ibr 0 {ib}
+ibf  0 ibf {ib}
+ibr  0 ibr {ib}
 
 * input source, 50 kohm legs at vdd/2
 vcmi ci  0   {vdd/2}

@@ -6,14 +6,15 @@
 .include $ROOT/design/biquad.spice
 .include $ROOT/design/replica.spice
 
-.param ifin = 85n
+* near the tt lock current
+.param ifin = 105n
 
-* supply ramp and bias ramps
+* supply ramp and bias ramps, sourced into the tail diodes
 * The DC values set the operating point of the AC run that follows.
 vdd  vdd 0 dc {vdd}   pwl(0 0 100u {vdd})
 vcmi ci  0 dc {vdd/2} pwl(0 0 100u {vdd/2})
-ibf  ibf 0 dc {ifin}  pwl(0 0 0.5m 40n 3m {ifin})
-ibr  ibr 0 dc {ifin}  pwl(0 0 0.5m 40n 3m {ifin})
+ibf  0 ibf dc {ifin}  pwl(0 0 0.5m 40n 3m {ifin})
+ibr  0 ibr dc {ifin}  pwl(0 0 0.5m 40n 3m {ifin})
 
 * input source, 50 kohm legs at vdd/2
 vinp cip ci  dc 0 ac  0.5
