@@ -3,33 +3,40 @@
 * ----------------------------------------------------------------------------
 .subckt ota_gm4 inp inn outp outn vload vbn vpc vcm vdd vss
 
-* The pair and degeneration are the ota_gm2 devices with five in series, and the
-* tails and loads are its units on five-unit bias lines. Every device that sets
-* Gm then runs at the ota_gm2 current density, so Gm4 = Gm2/5 at every corner.
+* Tails and loads are unit devices on sixth-unit bias lines, so every device
+* that sets Gm runs at a fixed ratio of the ota_gm2 current density and Gm2/Gm4
+* holds over corners. Six pair devices in series at a sixth of the current put
+* Q at 5 at tt with the integrators' phase lead and the core's parasitics.
 
-* input pair, five in series per side
+* input pair, six in series per side
 xm1a1  outp inp  ia1  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1a2  ia1  inp  ia2  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1a3  ia2  inp  ia3  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1a4  ia3  inp  ia4  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1a5  ia4  inp  sa   vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1a5  ia4  inp  ia5  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1a6  ia5  inp  sa   vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1b1  outn inn  ib1  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1b2  ib1  inn  ib2  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1b3  ib2  inn  ib3  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1b4  ib3  inn  ib4  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1b5  ib4  inn  sb   vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1b5  ib4  inn  ib5  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1b6  ib5  inn  sb   vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* degeneration, split at the midpoint, five in series per half
-xmra1  sa   vcm  ra1  vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmra2  ra1  vcm  ra2  vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmra3  ra2  vcm  ra3  vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmra4  ra3  vcm  ra4  vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmra5  ra4  vcm  m    vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmrb1  sb   vcm  rb1  vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmrb2  rb1  vcm  rb2  vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmrb3  rb2  vcm  rb3  vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmrb4  rb3  vcm  rb4  vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmrb5  rb4  vcm  m    vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* degeneration, split at the midpoint, six in series per half
+* W=2.5 L=16 rather than W=1.4 L=8, whose narrow-width threshold moved Gm2/Gm4
+* and ngl/Gm4 by 14% over the corners. Both now stay within 7%.
+xmra1  sa   vcm  ra1  vss sky130_fd_pr__nfet_01v8 w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmra2  ra1  vcm  ra2  vss sky130_fd_pr__nfet_01v8 w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmra3  ra2  vcm  ra3  vss sky130_fd_pr__nfet_01v8 w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmra4  ra3  vcm  ra4  vss sky130_fd_pr__nfet_01v8 w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmra5  ra4  vcm  ra5  vss sky130_fd_pr__nfet_01v8 w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmra6  ra5  vcm  m    vss sky130_fd_pr__nfet_01v8 w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmrb1  sb   vcm  rb1  vss sky130_fd_pr__nfet_01v8 w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmrb2  rb1  vcm  rb2  vss sky130_fd_pr__nfet_01v8 w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmrb3  rb2  vcm  rb3  vss sky130_fd_pr__nfet_01v8 w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmrb4  rb3  vcm  rb4  vss sky130_fd_pr__nfet_01v8 w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmrb5  rb4  vcm  rb5  vss sky130_fd_pr__nfet_01v8 w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmrb6  rb5  vcm  m    vss sky130_fd_pr__nfet_01v8 w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * tails, three units per side and four at the midpoint
 * Units stay separate devices, each with its own mismatch draw. The kit's current
