@@ -28,20 +28,21 @@ xmdc5 dc4  vnc s   vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 p
 xmpc_1  vnc  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpc_2  vnc  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail, 46 units: 44 for the pair and two for the cascode diode
-* Four stacks of two W=83.95 L=20 devices, each worth 11.5 units of W=7.3, the
-* geometry of the ota_gm2 tails and of gm4's bias line, so Gm1/Gm4 and Gm1/Gm2
-* hold at every corner. 44 units put Gm1 at 20 Gm2 (gain 40 dB with Gm4 = Gm2/5).
-xmt1_1 s     vbn  ts1_1 vss sky130_fd_pr__nfet_01v8 w=83.95 l=20 ad=24.3455 as=24.3455 pd=168.48 ps=168.48
-xmt1_2 ts1_1 vbn  vss   vss sky130_fd_pr__nfet_01v8 w=83.95 l=20 ad=24.3455 as=24.3455 pd=168.48 ps=168.48
-xmt2_1 s     vbn  ts2_1 vss sky130_fd_pr__nfet_01v8 w=83.95 l=20 ad=24.3455 as=24.3455 pd=168.48 ps=168.48
-xmt2_2 ts2_1 vbn  vss   vss sky130_fd_pr__nfet_01v8 w=83.95 l=20 ad=24.3455 as=24.3455 pd=168.48 ps=168.48
-xmt3_1 s     vbn  ts3_1 vss sky130_fd_pr__nfet_01v8 w=83.95 l=20 ad=24.3455 as=24.3455 pd=168.48 ps=168.48
-xmt3_2 ts3_1 vbn  vss   vss sky130_fd_pr__nfet_01v8 w=83.95 l=20 ad=24.3455 as=24.3455 pd=168.48 ps=168.48
-xmt4_1 s     vbn  ts4_1 vss sky130_fd_pr__nfet_01v8 w=83.95 l=20 ad=24.3455 as=24.3455 pd=168.48 ps=168.48
-xmt4_2 ts4_1 vbn  vss   vss sky130_fd_pr__nfet_01v8 w=83.95 l=20 ad=24.3455 as=24.3455 pd=168.48 ps=168.48
+* tail, 42 units: 40 for the pair and two for the cascode diode
+* Four stacks of two W=76.65 L=20 devices, each worth 10.5 units of W=7.3, the
+* geometry of the ota_gm2 tails and of the unit line that feeds gm4, so Gm1/Gm4
+* and Gm1/Gm2 hold at every corner. 40 units give 40 dB at Q = 5 with C1's
+* parasitics counted, so Gm1 is set for the gain and not as a multiple of Gm4.
+xmt1_1 s     vbn  ts1_1 vss sky130_fd_pr__nfet_01v8 w=76.65 l=20 ad=22.2285 as=22.2285 pd=153.88 ps=153.88
+xmt1_2 ts1_1 vbn  vss   vss sky130_fd_pr__nfet_01v8 w=76.65 l=20 ad=22.2285 as=22.2285 pd=153.88 ps=153.88
+xmt2_1 s     vbn  ts2_1 vss sky130_fd_pr__nfet_01v8 w=76.65 l=20 ad=22.2285 as=22.2285 pd=153.88 ps=153.88
+xmt2_2 ts2_1 vbn  vss   vss sky130_fd_pr__nfet_01v8 w=76.65 l=20 ad=22.2285 as=22.2285 pd=153.88 ps=153.88
+xmt3_1 s     vbn  ts3_1 vss sky130_fd_pr__nfet_01v8 w=76.65 l=20 ad=22.2285 as=22.2285 pd=153.88 ps=153.88
+xmt3_2 ts3_1 vbn  vss   vss sky130_fd_pr__nfet_01v8 w=76.65 l=20 ad=22.2285 as=22.2285 pd=153.88 ps=153.88
+xmt4_1 s     vbn  ts4_1 vss sky130_fd_pr__nfet_01v8 w=76.65 l=20 ad=22.2285 as=22.2285 pd=153.88 ps=153.88
+xmt4_2 ts4_1 vbn  vss   vss sky130_fd_pr__nfet_01v8 w=76.65 l=20 ad=22.2285 as=22.2285 pd=153.88 ps=153.88
 
-* cascoded loads, 22 units each
+* cascoded loads, 20 units each
 * On the bp common-mode control with ota_gm2's loads. A fixed gate left a tail
 * imbalance of about 1% that the loop held only as a 3.6 mV common-mode error.
 xmla_1 ya vload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -64,8 +65,6 @@ xmla_17 ya vload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58
 xmla_18 ya vload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmla_19 ya vload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmla_20 ya vload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmla_21 ya vload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmla_22 ya vload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlb_1 yb vload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlb_2 yb vload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlb_3 yb vload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -86,8 +85,6 @@ xmlb_17 yb vload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58
 xmlb_18 yb vload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlb_19 yb vload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlb_20 yb vload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlb_21 yb vload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlb_22 yb vload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pfet cascodes, one device each
 * The loads set the current, so one wide device only moves the cascode's VSG.
