@@ -27,23 +27,18 @@ xmn42 n4_1  vbn  vss   vss sky130_fd_pr__nfet_01v8 w=7.3 l=20 ad=2.117 as=2.117 
 xmp4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sixth-unit lines for gm4
-* One unit of current into six parallel units, so each gm4 tail and load unit
-* carries exactly a sixth of a unit.
-xmn51 vbp4  vbn  n5_1  vss sky130_fd_pr__nfet_01v8 w=7.3 l=20 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xmn52 n5_1  vbn  vss   vss sky130_fd_pr__nfet_01v8 w=7.3 l=20 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xmp5_1 vbp4 vbp4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp5_2 vbp4 vbp4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp5_3 vbp4 vbp4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp5_4 vbp4 vbp4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp5_5 vbp4 vbp4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp5_6 vbp4 vbp4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp6 vbn4 vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* One unit into six parallel diode units, so each gm4 tail unit carries exactly
+* a sixth of a unit. vbp4 only sets the load gates, so it takes its sixth of a
+* unit from one more vbn4 unit into a single pfet diode unit.
+xmp6   vbn4 vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn6_1 vbn4 vbn4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn6_2 vbn4 vbn4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn6_3 vbn4 vbn4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn6_4 vbn4 vbn4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn6_5 vbn4 vbn4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn6_6 vbn4 vbn4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn5   vbp4 vbn4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp5   vbp4 vbp4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * common-mode reference
 * Two nfet diodes, so vcm follows the nfet threshold and the tails keep headroom.
