@@ -29,7 +29,9 @@ xmp4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=
 * sixth-unit lines for gm4
 * One unit into six parallel diode units, so each gm4 tail unit carries exactly
 * a sixth of a unit. vbp4 only sets the load gates, so it takes its sixth of a
-* unit from one more vbn4 unit into a single pfet diode unit.
+* unit from one more vbn4 unit into a single pfet diode unit. That feeder sits
+* at a higher drain voltage than the tails, so the loads carry 3.5% more than
+* the tails and the bp common-mode loop takes up the 1.8 nA.
 xmp6   vbn4 vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn6_1 vbn4 vbn4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn6_2 vbn4 vbn4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

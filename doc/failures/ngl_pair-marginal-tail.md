@@ -18,5 +18,6 @@ through the 40 to 90 fF between the interleaved filter and replica nets of the d
 ## 3. Fix
 
 Fixed. The tail devices are W = 7.6 um (0.43 of a unit), which sets the negative conductance near 1.13 times
-the replica's whole losses. The tuned bench reads 61.1 mV at tt and 54.1 mV at ff_hot with a smooth filter
-response, and the replica starts from the supply ramp through its kick at every corner.
+the replica's whole losses. The tuned bench reads 61.6 mV at tt, 55.2 mV at ff_hot and 67.5 mV at ss_cold,
+the replica starts from the supply ramp through its kick at all three, and the filter's response has no
+spike (extracted core).

@@ -20,5 +20,6 @@ it Gm4 per unit of current, therefore moved with the corner while the other Gm d
 
 Fixed. The degeneration devices are W = 2.5 um, L = 16 um, with six in series per half. Gm2/Gm4 now runs
 from 6.14 to 6.48, Gm1/Gm4 from 118 to 133 and ngl/Gm4 from 1.35 to 1.44 (benches/blocks/gm_ratios.sp, four
-corners). The tuned bench gives Q = 5.041 at tt and 5.040 at ff_hot, and the fresh-operating-point AC at
-ss_cold gives 5.094 (extracted core).
+corners). The tuned bench gives Q = 5.040 at tt and 5.028 at ff_hot (extracted core). At ss_cold its AC fell
+back to a transient operating point, and an AC from a checked fresh operating point at the same vctrl gives
+5.094.
