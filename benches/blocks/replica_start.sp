@@ -48,8 +48,8 @@ meas tran amp1 max vd from=0.8m to=1m
 meas tran amp3 max vd from=2.8m to=3m
 meas tran amp6 max vd from=5.8m to=6m
 meas tran ampend max vd from=7m to=8m
-meas tran t1 when vd=0 rise=1 from=6.8m
-meas tran t9 when vd=0 rise=9 from=6.8m
+meas tran t1 when vd=0 rise=1 from=6.4m
+meas tran t9 when vd=0 rise=9 from=6.4m
 meas tran idd avg vdd#branch from=7m to=8m
 let fosc  = 8/(t9 - t1)
 let iddua = -idd*1e6
