@@ -6,14 +6,15 @@
 .include $ROOT/design/biquad.spice
 .include $ROOT/design/replica.spice
 
-.param ifin = 85n
+* near the tt lock current
+.param ifin = 105n
 
-* supply ramp and bias ramps
+* supply ramp and bias ramps, sourced into the tail diodes
 * The DC values set the operating point of the AC run that follows.
 vdd  vdd 0 dc {vdd}   pwl(0 0 100u {vdd})
 vcmi ci  0 dc {vdd/2} pwl(0 0 100u {vdd/2})
-ibf  ibf 0 dc {ifin}  pwl(0 0 0.5m 40n 3m {ifin})
-ibr  ibr 0 dc {ifin}  pwl(0 0 0.5m 40n 3m {ifin})
+ibf  0 ibf dc {ifin}  pwl(0 0 0.5m 40n 3m {ifin})
+ibr  0 ibr dc {ifin}  pwl(0 0 0.5m 40n 3m {ifin})
 
 * input source, 50 kohm legs at vdd/2
 vinp cip ci  dc 0 ac  0.5
@@ -47,8 +48,8 @@ meas tran amp1 max vd from=0.8m to=1m
 meas tran amp3 max vd from=2.8m to=3m
 meas tran amp6 max vd from=5.8m to=6m
 meas tran ampend max vd from=7m to=8m
-meas tran t1 when vd=0 rise=1 from=6.8m
-meas tran t9 when vd=0 rise=9 from=6.8m
+meas tran t1 when vd=0 rise=1 from=6.4m
+meas tran t9 when vd=0 rise=9 from=6.4m
 meas tran idd avg vdd#branch from=7m to=8m
 let fosc  = 8/(t9 - t1)
 let iddua = -idd*1e6
