@@ -57,10 +57,16 @@ xdut vdd 0 inp inn outp outn ref iref trim3 trim2 trim1 trim0 test_en
 .end
 """
 
-# ngspice's own fallback, a 10 us transient, ends in no state of this circuit; the
-# second setting starts from a 1 ms ramp of every source and runs 4 ms, as a power-up
+# Operating point searches, in the order tried. ngspice's own last resort, a
+# 10 us transient, ends in no state of this circuit, so it only counts as a
+# failure of the DC search. The other two settle the circuit as a power-up
+# does, from a supply step and from a 1 ms ramp of every source.
 OPTRAN_DEFAULT = "optran 1 1 1 100n 10u 0"
-OPTRAN_POWER_UP = "optran 0 0 0 2u 4m 1m"
+OP_SEARCHES = [
+    ("dc", OPTRAN_DEFAULT),
+    ("supply step", "optran 1 1 1 1u 3m 0"),
+    ("supply ramp", "optran 1 1 1 2u 4m 1m"),
+]
 COMMON_MODE_BAND = 0.05      # filter nodes against their cmfb reference
 RATIO_BAND = 0.03            # trim mirror ratio against its code, far outside its 0.15% sigma
 FILTER_NODES = {"bp": ("v(outp)", "v(outn)"), "lp": ("v(xdut.flpp)", "v(xdut.flpn)")}
@@ -97,6 +103,7 @@ class Plant:
         self.reference = True
         self.tone = False
         self.op_method = None
+        self.op_setting = OPTRAN_DEFAULT
 
     # ---- Settings ----------------------------------------------------------------
 
@@ -237,30 +244,38 @@ class Plant:
     def operating_point(self):
         """A DC state that the small-signal analyses can trust.
 
-        The search starts from a reset session, and the state found is read
+        Each search starts from a reset session, and the state it finds is read
         back: the filter's common modes against their reference and the trim
-        mirror's ratio against the code. A failure names its cause. The optran
-        setting that found the state stays in force for the analysis that
-        follows, which repeats the same search, until restore_operating_point.
+        mirror's ratio against the code. The first state that passes is kept,
+        and the optran setting that found it stays in force for the analysis
+        that follows, until restore_operating_point. When none passes, the
+        error names every cause.
         """
-        self.restart()
-        for setting in (OPTRAN_DEFAULT, OPTRAN_POWER_UP):
-            self.session.send([setting])
-            method = measure.operating_point_method(self.session.send(["op"]))
-            if method != "transient" or setting == OPTRAN_POWER_UP:
-                break
+        causes = []
+        for name, setting in OP_SEARCHES:
+            self.restart()
+            try:
+                self.session.send([setting])
+                method = measure.operating_point_method(self.session.send(["op"]))
+                if method == "transient" and setting == OPTRAN_DEFAULT:
+                    raise measure.MeasureError("gmin and source stepping failed")
+                self.check_state()
+            except (measure.MeasureError, SimulationError) as error:
+                causes.append(f"{name}: {error}")
+                continue
+            self.op_method = method if setting == OPTRAN_DEFAULT else f"{method} after a {name}"
+            self.op_setting = setting
+            return self.op_method
+        self.restore_operating_point()
+        raise measure.MeasureError("no checked operating point; " + "; ".join(causes))
+
+    def check_state(self):
         levels = self.values([node for pair in FILTER_NODES.values() for node in pair] + ["v(xdut.fvcm)"])
         reference = levels.pop()
         pairs = {f"filter {name} node": (levels[2 * k], levels[2 * k + 1]) for k, name in enumerate(FILTER_NODES)}
-        try:
-            measure.check_common_mode(pairs, reference, COMMON_MODE_BAND)
-            ibf, ibr = self.values(self.diodes[0] + self.diodes[1])
-            measure.check_ratio("trim mirror ratio ibf/ibr", ibf, ibr, self.expected_ratio(), RATIO_BAND)
-        except measure.MeasureError as error:
-            self.restore_operating_point()
-            raise measure.MeasureError(f"operating point ({method}) holds no working filter: {error}")
-        self.op_method = method
-        return method
+        measure.check_common_mode(pairs, reference, COMMON_MODE_BAND)
+        ibf, ibr = self.values(self.diodes[0] + self.diodes[1])
+        measure.check_ratio("trim mirror ratio ibf/ibr", ibf, ibr, self.expected_ratio(), RATIO_BAND)
 
     def restore_operating_point(self):
         self.session.send([OPTRAN_DEFAULT])
@@ -280,11 +295,13 @@ class Plant:
         """f0, gain at f0 and Q of the filter from an AC sweep (source to outputs)."""
         ramp = self.ramp
         self.set_conditions(self.temp, self.supply, ramp=False)
-        method = self.operating_point()
-        text = self.session.send(["delete all", "ac dec 400 2k 32k"])
+        self.operating_point()
+        text = self.session.send(["ac dec 400 2k 32k"])
         self.restore_operating_point()
-        if measure.operating_point_method(text) != method:
-            raise measure.MeasureError("the AC analysis found another operating point than the one checked")
+        # the AC repeats the search under the same setting; a short transient
+        # there would mean it left the checked state
+        if self.op_setting == OPTRAN_DEFAULT and measure.operating_point_method(text) == "transient":
+            raise measure.MeasureError("the AC analysis fell back to a transient operating point")
         table = self.session.table("filter_ac", ["v(outp)-v(outn)"], columns_each=3)
         self.set_conditions(self.temp, self.supply, ramp=ramp)
         freq = table[:, 0]
