@@ -23,22 +23,18 @@ xcpcas     ib_cp iref cp_drain vss       sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58
 xlf        lf_drain ref_drain vss vss    sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlfcas     ib_lf iref lf_drain vss       sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- V-to-I fixed current, 40 nA -----------------------------------------
-xfixed1    fixed_drain ref_drain vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfixed2    fixed_drain ref_drain vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfixed3    fixed_drain ref_drain vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfixed4    fixed_drain ref_drain vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfixedcas  ib_fixed iref fixed_drain vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ---- V-to-I fixed current, 7.5 nA ------------------------------------------
+* A quarter of the 30 nA that itot keeps with the pair fully off, since the V-to-I
+* copies its fold four times into itot.
+xfixed     fixed_drain ref_drain vss       vss       sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xfixedcas  ib_fixed  iref      fixed_drain vss       sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* ---- V-to-I split tail, 40 nA per side --------------------------------------
-* No cascode: the pair's sources sit at 0.2 to 0.6 V, close to the diode's own VDS.
-xtaila1    ib_taila ref_drain vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtaila2    ib_taila ref_drain vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtaila3    ib_taila ref_drain vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtaila4    ib_taila ref_drain vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtailb1    ib_tailb ref_drain vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtailb2    ib_tailb ref_drain vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtailb3    ib_tailb ref_drain vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtailb4    ib_tailb ref_drain vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- V-to-I split tail, 20 nA per side --------------------------------------
+* No cascode: the pair's sources sit at 0.18 to 0.6 V over the lock range, close to
+* the diode's own VDS.
+xtaila1    ib_taila  ref_drain vss       vss       sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtaila2    ib_taila  ref_drain vss       vss       sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtailb1    ib_tailb  ref_drain vss       vss       sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtailb2    ib_tailb  ref_drain vss       vss       sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends bias
