@@ -8,7 +8,7 @@ vddv     vddv 0 {vdd}
 iref     vdd iref 20n
 
 * ---- Control sweep ------------------------------------------------------------
-vctl     vctrl 0 0
+vctl     vctrl 0 dc 0 ac 1
 
 * ---- Consumer pins held at their diode levels ------------------------------------
 vcmpv    vdd ib_cmpv 0.6
@@ -106,5 +106,20 @@ echo "tail_vds_lock_min_v = $&tail_low"
 echo "input_vds_140_v = $&input_vds_140"
 echo "copy_vsd_140_v = $&copy_vsd_140"
 echo "supply_lock_na = $&supply_lock_na"
+
+* ---- Small signal at the nominal lock ---------------------------------------------
+* The follower's node on the degeneration gates puts a pole-zero pair near 10 kHz
+* into the transfer, a phase lag that the loop's margin must carry.
+alter vctl dc = $&vctrl_lock
+ac dec 40 100 1meg
+let response  = i(vitot) / i(vitot)[0]
+let phase_deg = (180 / pi) * cph(i(vitot))
+let level     = mag(response)
+meas ac phase_720   find phase_deg at=720
+meas ac phase_2k    find phase_deg at=2k
+meas ac level_10k   find level at=10k
+echo "phase_720_deg = $&phase_720"
+echo "phase_2k_deg = $&phase_2k"
+echo "level_10k_ratio = $&level_10k"
 .endc
 .end
