@@ -23,18 +23,20 @@ xcpcas     ib_cp iref cp_drain vss       sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58
 xlf        lf_drain ref_drain vss vss    sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlfcas     ib_lf iref lf_drain vss       sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- V-to-I fixed current, 7.5 nA ------------------------------------------
-* A quarter of the 30 nA that itot keeps with the pair fully off, since the V-to-I
+* ---- V-to-I fixed current, 10 nA -------------------------------------------
+* A quarter of the 40 nA that itot keeps with the pair fully off, since the V-to-I
 * copies its fold four times into itot.
-xfixed     fixed_drain ref_drain vss       vss       sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfixedcas  ib_fixed  iref      fixed_drain vss       sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xfixed     fixed_drain ref_drain vss       vss       sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfixedcas  ib_fixed  iref      fixed_drain vss       sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- V-to-I split tail, 20 nA per side --------------------------------------
-* No cascode: the pair's sources sit at 0.18 to 0.6 V over the lock range, close to
+* ---- V-to-I split tail, 18 nA per side --------------------------------------
+* W=3.6: 0.9 of a unit each, so the lock points of every corner sit at 30 to 70%
+* of the pair's steering.
+* No cascode: the pair's sources sit at 0.2 to 0.6 V over the lock range, close to
 * the diode's own VDS.
-xtaila1    ib_taila  ref_drain vss       vss       sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtaila2    ib_taila  ref_drain vss       vss       sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtailb1    ib_tailb  ref_drain vss       vss       sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtailb2    ib_tailb  ref_drain vss       vss       sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtaila1    ib_taila  ref_drain vss       vss       sky130_fd_pr__nfet_01v8 w=3.6 l=8 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xtaila2    ib_taila  ref_drain vss       vss       sky130_fd_pr__nfet_01v8 w=3.6 l=8 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xtailb1    ib_tailb  ref_drain vss       vss       sky130_fd_pr__nfet_01v8 w=3.6 l=8 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xtailb2    ib_tailb  ref_drain vss       vss       sky130_fd_pr__nfet_01v8 w=3.6 l=8 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
 .ends bias

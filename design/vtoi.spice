@@ -13,7 +13,7 @@ xinput     ib_fixed  vctrl     ib_taila  vss       sky130_fd_pr__nfet_01v8 w=4 l
 xrefside   vdd       vref      ib_tailb  vss       sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- Degeneration -----------------------------------------------------------
-* 19 triode nfets in series, about 720 squares, set K_osc near 15 kHz/V at the
+* 18 triode nfets in series, about 690 squares, set K_osc near 15 kHz/V at the
 * nominal lock with the 4:1 copy.
 * L=16 each: nfet W=0.42 at L=20 fails the kit's model check at ss (negative pclm).
 xdegen1    ib_taila  deg_gate  deg1      vss       sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -33,8 +33,7 @@ xdegen14   deg13     deg_gate  deg14     vss       sky130_fd_pr__nfet_01v8 w=0.4
 xdegen15   deg14     deg_gate  deg15     vss       sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdegen16   deg15     deg_gate  deg16     vss       sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdegen17   deg16     deg_gate  deg17     vss       sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdegen18   deg17     deg_gate  deg18     vss       sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdegen19   deg18     deg_gate  ib_tailb  vss       sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdegen18   deg17     deg_gate  ib_tailb  vss       sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- Degeneration gate drive -------------------------------------------------
 * A pfet follower holds the gates one VSG above the vctrl-side source. The chain's
@@ -43,11 +42,11 @@ xdegen19   deg18     deg_gate  ib_tailb  vss       sky130_fd_pr__nfet_01v8 w=0.4
 * Two L=16 devices in series for a VSG near 1 V at a few nA
 xfollow1   follow_mid ib_taila  deg_gate  deg_gate  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfollow2   vss       ib_taila  follow_mid deg_gate  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.175 of the fold current, 4 to 8 nA over the lock range
+* 0.175 of the fold current, 4 to 6 nA over the lock range
 xfollowsrc deg_gate  ib_fixed  vdd       vdd       sky130_fd_pr__pfet_01v8 w=17.5 l=1 ad=5.075 as=5.075 pd=35.58 ps=35.58
 
 * ---- Output fold and copy ---------------------------------------------------
-* The diode carries the pair's vctrl-side current plus the fixed 7.5 nA sunk by bias
+* The diode carries the pair's vctrl-side current plus the fixed 10 nA sunk by bias
 * on the same node, and four equal units copy their sum into itot. The pair and its
 * fold run at a quarter of itot to save supply current; the loop absorbs the copy's
 * ratio error.
