@@ -37,7 +37,7 @@ xdegen18   deg17     deg_gate  ib_tailb  vss       sky130_fd_pr__nfet_01v8 w=0.4
 
 * ---- Degeneration gate drive -------------------------------------------------
 * A pfet follower holds the gates one VSG above the vctrl-side source. The chain's
-* overdrive then tracks the nfet threshold at every corner (0.38 to 0.42 V at lock),
+* overdrive then tracks the nfet threshold at every corner (0.33 to 0.38 V at lock),
 * and it grows as the pair steers toward high itot, where the slow and hot corners lock.
 * Two L=16 devices in series for a VSG near 1 V at a few nA
 xfollow1   follow_mid ib_taila  deg_gate  deg_gate  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -29,7 +29,7 @@ xtrim    itot ibf ibr 0 0 0 0 0 0 0 0 0 vdd 0 trim_mirror
 set num_threads=1
 
 * ---- Nominal current and lock points ----------------------------------------------
-* itot that puts the replica at 8 kHz at tt, 27 C, 1.8 V (tuned bench, vctrl = 0.842 V).
+* itot that puts the replica at 8 kHz at tt, 27 C, 1.8 V (tuned bench, vctrl = 0.834 V).
 * The lock points of every corner, mismatch included, lie at 0.78 to 1.31 of it.
 let nominal = 106.7e-9
 let lock_low  = 0.78 * nominal
