@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * comparator.spice    AC-coupled symmetric OTA comparator, fast test path
 * ----------------------------------------------------------------------------
-.subckt comparator inp inn out ibias test_en az vdd vss
+.subckt comparator inp inn out ibias test_en az hold vdd vss
 
 * ---- bias ------------------------------------------------------------------
 * ibias diode, 10 nA
@@ -58,10 +58,11 @@ xmu8   pu     ibias  pu7    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58
 xmuc   vss    pu     vss    vss  sky130_fd_pr__nfet_01v8 w=17 l=17 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
 * hold while pu is low
-xmua   rst    pu     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmub   rst    pu     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmue   gp     rst    vcm    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmuf   gn     rst    vcm    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The hold is a port, so the phase detector can wait for the clock after it.
+xmua   hold   pu     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmub   hold   pu     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmue   gp     hold   vcm    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmuf   gn     hold   vcm    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- symmetric OTA, same in both modes --------------------------------------
 * tail, 5 nA

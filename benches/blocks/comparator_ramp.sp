@@ -16,12 +16,12 @@ vsp    inp  vbp  sin(0 {amp/2} {freq})
 vsn    inn  vbp  sin(0 {-amp/2} {freq})
 
 * ---- device under test -----------------------------------------------------
-xdut   inp inn out bias 0 0 vdd 0 comparator
+xdut   inp inn out bias 0 0 hold vdd 0 comparator
 cload  out  0    5f
 
 .control
 set num_threads=1
-save v(out) v(xdut.gp) v(xdut.gn) v(xdut.vcm) v(xdut.rst) v(xdut.pu)
+save v(out) v(xdut.gp) v(xdut.gn) v(xdut.vcm) v(hold) v(xdut.pu)
 tran 1u 8m 0 2u
 
 * clean clock after the first millisecond: 36 periods of 125 us
@@ -35,7 +35,7 @@ meas tran gp_1ms find v(xdut.gp) at=1m
 meas tran gp_3ms find v(xdut.gp) at=3m
 meas tran vcm_3ms find v(xdut.vcm) at=3m
 meas tran gn_3ms find v(xdut.gn) at=3m
-meas tran t_release when v(xdut.rst)=0.9 fall=last
+meas tran t_release when v(hold)=0.9 fall=last
 meas tran t_start when v(xdut.pu)=0.6 rise=1
 rusage all
 .endc

@@ -25,7 +25,7 @@ vtest  ten  0    pwl(0 0 1u 0 2u {vdd})
 vaz    az   0    pwl(0 0 1u 0 2u {vdd} 250u {vdd} 251u 0)
 
 * ---- device under test -----------------------------------------------------
-xdut   inp inn out bias ten az vdd 0 comparator
+xdut   inp inn out bias ten az hold vdd 0 comparator
 cload  out  0    5f
 
 .control

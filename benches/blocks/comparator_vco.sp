@@ -26,7 +26,7 @@ vtest  ten  0    {ten*vdd}
 vaz    az   0    0
 
 * ---- device under test -----------------------------------------------------
-xdut   inp inn out bias ten az vdd 0 comparator
+xdut   inp inn out bias ten az hold vdd 0 comparator
 cload  out  0    5f
 
 .control
