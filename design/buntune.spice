@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 * ============================================================================
-* Plant: everything but the loop filter, so benches can drive vctrl
+* Plant: the whole loop, with vctrl a pin so benches can drive it
 * ============================================================================
 .subckt buntune_plant vdd vss inp inn outp outn ref iref trim3 trim2 trim1 trim0
 + test_en code3 code2 code1 code0 az lead refbuf vctrl iblf vco
@@ -17,12 +17,15 @@ xbq   inp inn outp outn ibf flpp flpn fctlbp fctlbp fctllp fvbn fvpc fvcm vdd vs
 xrep  rbp_p rbp_n ibr rlpp rlpn rctlbp rctllp rvbn rvpc rvcm vdd vss replica
 
 * comparators, VCO and test instances
-xcmpv rbp_p rbp_n vco ibcmpv vss vss vdd vss comparator
-xcmpt outp outn lead ibcmpt test_en az vdd vss comparator
+xcmpv rbp_p rbp_n vco ibcmpv vss vss hold vdd vss comparator
+xcmpt outp outn lead ibcmpt test_en az holdt vdd vss comparator
 
-* phase detector and pump
-xpfd  ref vco up upb dn dnb refbuf ibcp vdd vss pfd
+* phase detector, pump and loop filter
+* The loop filter sits in the plant because its preset is released by the
+* detector's run. A bench that forces vctrl simply overrides it.
+xpfd  ref vco hold up upb dn dnb refbuf run ibcp vdd vss pfd
 xcp   up upb dn dnb vctrl ibcp vdd vss chargepump
+xlf   vctrl iblf run vdd vss loopfilter
 
 * control current, trim and bias
 xv2i  vctrl itot ibfixed ibtaila ibtailb vdd vss vtoi
@@ -41,6 +44,8 @@ cwtot  itot   vss 20f
 cwibf  ibf    vss 30f
 cwibr  ibr    vss 30f
 cwlead lead   vss 10f
+cwhold hold   vss 10f
+cwrun  run    vss 10f
 .ends buntune_plant
 
 * ============================================================================
@@ -54,7 +59,6 @@ cwlead lead   vss 10f
 
 xplant vdd vss inp inn outp outn ref iref trim3 trim2 trim1 trim0
 +      test_en code3 code2 code1 code0 az lead refbuf vctrl iblf vco buntune_plant
-xlf    vctrl iblf vdd vss loopfilter
 
 * outputs of the search logic, held low
 xtie0  code0 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

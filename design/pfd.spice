@@ -2,7 +2,7 @@
 * pfd.spice    Phase-frequency detector and reference buffer
 * ----------------------------------------------------------------------------
 
-.subckt pfd ref vco up upb dn dnb refbuf vbp vdd vss
+.subckt pfd ref vco hold up upb dn dnb refbuf run vbp vdd vss
 
 * ============================================================================
 * Clocks
@@ -142,12 +142,59 @@ xe2p2  released  both      rd1       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 a
 xe2n1  released  releaseb  vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xe2n2  released  both      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* clr = nor(delayb, released)
+* clr = nor(delayb, released), held high while run is low
 * released cuts the pull-up while delayb rises slowly.
 xk1p1  cl1       delayb    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk1p2  clr       released  cl1       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xk1n1  clr       delayb    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk1n2  clr       released  vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1p3  clr       run       vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk1n1  clr       delayb    cl2       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1n2  clr       released  cl2       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1n3  cl2       run       vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xk2p   clrb      clr       vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk2n   clrb      clr       vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ============================================================================
+* Start
+* ============================================================================
+* The detector stays cleared, and the loop filter preset, until the VCO clock
+* has given about four rising edges after the comparator's power-up hold,
+* because the replica can start after the hold ends. Each edge adds to count
+* the charge that the window node takes to reach the gating pfet's threshold,
+* so the count follows a capacitor ratio and not the unit current.
+
+* edge window, 75 fF, stopped once run is high
+xsw1   st_w1     vcob      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsw2   st_w2     run       st_w1     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xswl   st_window vbp       st_w2     vdd  sky130_fd_pr__pfet_01v8 w=2    l=8   ad=0.58   as=0.58   pd=4.58 ps=4.58
+xswn   st_window vcob      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xswc   vdd       st_window vdd       vdd  sky130_fd_pr__pfet_01v8 w=3    l=3   ad=0.87   as=0.87   pd=6.58 ps=6.58
+
+* count, 0.6 pF, cleared during the hold
+xsc1   st_c1     vcob      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xscl   st_c2     vbp       st_c1     vdd  sky130_fd_pr__pfet_01v8 w=2    l=8   ad=0.58   as=0.58   pd=4.58 ps=4.58
+xscg   count     st_window st_c2     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xscr   count     hold      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xscc   vdd       count     vdd       vdd  sky130_fd_pr__pfet_01v8 w=8.5  l=8.5 ad=2.465  as=2.465  pd=17.58 ps=17.58
+
+* count sensed
+xsp1   st_n1     count     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xspl   countb    vbp       st_n1     vdd  sky130_fd_pr__pfet_01v8 w=2    l=8   ad=0.58   as=0.58   pd=4.58 ps=4.58
+xspn   countb    count     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ready = nor(hold, countb)
+* Both inputs move slowly, so the pull-up is one 5 nA unit.
+xrp1   rn1       hold      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrp2   rn2       countb    rn1       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrpl   ready     vbp       rn2       vdd  sky130_fd_pr__pfet_01v8 w=2    l=8   ad=0.58   as=0.58   pd=4.58 ps=4.58
+xrn1   ready     hold      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrn2   ready     countb    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* run, buffered
+* run drives the clear gate, whose switching would kick a 5 nA node through
+* the gate overlap and glitch the clear, so ready is sensed and then buffered
+* at full strength.
+xrs1   rs1       ready     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrsl   readyb    vbp       rs1       vdd  sky130_fd_pr__pfet_01v8 w=2    l=8   ad=0.58   as=0.58   pd=4.58 ps=4.58
+xrsn   readyb    ready     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrop   run       readyb    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xron   run       readyb    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends pfd
