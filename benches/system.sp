@@ -43,19 +43,23 @@ cloadn outn   0  2p
 xdut vdd 0 inp inn outp outn ref iref trim3 trim2 trim1 trim0 test_en
 +    code3 code2 code1 code0 done buntune
 
-* 16 ms: lock is shown only where it holds by 14 ms, since the last 2 ms are
-* taken for the final frequency, the gain and the current.
-.option klu
+* 12 ms: lock is due by 8 ms, and the last 2 ms are taken for the final
+* frequency, the gain and the current.
+* Gear integration: with the trapezoidal rule a clear that fell inside one long
+* step made the detector's release node ring beyond the rails, which cut the
+* clear short and dipped vctrl.
+.option klu method=gear
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) v(xdut.xplant.rbp_p) v(xdut.xplant.rbp_n) v(xdut.vctrl) i(vsup)
-tran 1u 16m 0 2u
+save v(outp) v(outn) v(inp) v(inn) v(xdut.xplant.rbp_p) v(xdut.xplant.rbp_n) v(xdut.vctrl) i(vsup) v(xdut.vco) v(xdut.xplant.hold) v(xdut.xplant.run)
+tran 1u 12m 0 2u
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let replica = v(xdut.xplant.rbp_p) - v(xdut.xplant.rbp_n)
 let vctrl = v(xdut.vctrl)
 let isup = -i(vsup)
 wrdata system.data vout vin replica vctrl isup
+wrdata start.data v(xdut.vco) v(xdut.xplant.hold) v(xdut.xplant.run)
 rusage all
 .endc
 .end
