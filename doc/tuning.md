@@ -72,6 +72,6 @@ The span covers the 0.72 to 1.45 of nominal that the tuning-range budget asks fo
 
 The V-to-I draws 158.6 nA at the nominal lock at tt (vtoi block bench, its own supply source). This is itot itself, the fold's 10 nA plus the pair's vctrl-side current, the reference side, the follower and the vdd/2 divider. The first V-to-I drew 234.6 nA at its nominal lock in a DC sweep of the same form, so the macro's current falls by about 76 nA. The figure is 156 to 167 nA at the other corners.
 
-## 6. What was not run
+## 6. Open items
 
-The tuning bench was run at the four corners only, not at the crossed corners, and on the nominal die only. The mismatch samples' lock points and a mismatch run of the V-to-I were not run. Two checks outside the V-to-I changed with it. The system bench no longer gives a lock time at tt, ss_cold and ff_hot, because single replica periods late in the run fall 1 to 2% from the reference and a few by more than 20% (see the note system-locked-dips). tests/test_kick.py fails, because the replica now starts without its kick at the tuned bench's start (see the note tuned-no-kick-start).
+The tuning bench was run at the four corners only, not at the crossed corners, and on the nominal die only. The mismatch samples' lock points and a mismatch run of the V-to-I were not run. Two checks outside the V-to-I changed with it. The system bench gives no lock time at tt and ss_hot with this circuit: at tt single locked periods fall 0.6 to 1.2% from the reference, and at ss_hot vctrl sat at the top of its range for 5 ms before acquisition and the last 2 ms end 0.101% above the reference (see the note system-locked-dips). At tt the macro drew 3.863 uA from 12 to 14 ms, averaged from that run's record because the post script stops before the current, against 3.949 uA with the first V-to-I. tests/test_kick.py fails, because the replica now starts without its kick at the tuned bench's start (see the note tuned-no-kick-start).
