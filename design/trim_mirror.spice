@@ -43,7 +43,14 @@ xpd_2     px       pd       vdd      vdd  sky130_fd_pr__pfet_01v8 w=72 l=20 ad=2
 * and without it the loop oscillated with a 3 ms period.
 xpf       vdd      px       pd       vss  sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpsink    pd       nd       vss      vss  sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpcomp    px       vdd      sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xpcomp    px       vss      sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* power-up pull-down
+* The outputs' gates pull pd up with the supply ramp. With px coupled to vss it
+* stays low meanwhile, so this pfet pulls pd down at once instead of the sink's
+* 0.6 V/ms, and the replica's bias is up before the comparator's hold ends.
+* Locked, px sits about 0.6 V above pd and the device is off.
+xpslew    vss      px       pd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * cascode gate line
 * Eight units and their cascode as a stacked diode, so every output unit runs
