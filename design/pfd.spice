@@ -152,6 +152,7 @@ xk1n2  clr       released  cl2       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 a
 xk1n3  cl2       run       vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xk2p   clrb      clr       vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk2n   clrb      clr       vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ============================================================================
 * Start
 * ============================================================================
@@ -195,6 +196,7 @@ xrn2   ready     countb    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 a
 xrs1   rs1       ready     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrsl   readyb    vbp       rs1       vdd  sky130_fd_pr__pfet_01v8 w=2    l=8   ad=0.58   as=0.58   pd=4.58 ps=4.58
 xrsn   readyb    ready     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * run = nor(readyb, hold), so run stays low during the supply ramp, before the
 * bias units can pull readyb up.
 xrop1  ro1       hold      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
