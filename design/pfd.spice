@@ -181,11 +181,16 @@ xsp1   st_n1     count     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 a
 xspl   countb    vbp       st_n1     vdd  sky130_fd_pr__pfet_01v8 w=2    l=8   ad=0.58   as=0.58   pd=4.58 ps=4.58
 xspn   countb    count     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ready = nor(hold, countb)
-* Both inputs move slowly, so the pull-up is one 5 nA unit.
+* ready = nor(hold, countb), set only while vco is low
+* Both inputs move slowly, so the pull-up is one 5 nA unit. The count trips just
+* after a rising VCO edge, and a detector released there would take the next
+* reference edge against the VCO edge a period later, reading up to a full
+* period of lag. Released on the falling edge, it reads the phase error within
+* half a period. ready holds its level while vco is high.
 xrp1   rn1       hold      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrp2   rn2       countb    rn1       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrpl   ready     vbp       rn2       vdd  sky130_fd_pr__pfet_01v8 w=2    l=8   ad=0.58   as=0.58   pd=4.58 ps=4.58
+xrp3   rn3       vco       rn2       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrpl   ready     vbp       rn3       vdd  sky130_fd_pr__pfet_01v8 w=2    l=8   ad=0.58   as=0.58   pd=4.58 ps=4.58
 xrn1   ready     hold      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrn2   ready     countb    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
