@@ -24,7 +24,7 @@ The loop is built from the following values.
 | C1 | 20.0 pF, eleven 30 x 30 um MIM units | loopfilter |
 | C2 | 0.52 pF, one 16 x 16 um MIM unit (C1/38) | loopfilter |
 | Gate-line driver | nfet follower W = 40 um, L = 1 um, sinking 124 nA at tt, 5 pF on px | trim_mirror |
-| Detector start | about four VCO edges after the comparator's hold | pfd |
+| Detector start | on the falling VCO edge after about four rising edges that follow the comparator's hold | pfd |
 | Preset | vctrl at vdd/2, rnode at the transconductor's rest level, until the detector starts | loopfilter |
 
 The three routes to 45 degrees compared as follows. The poles measured in section 2 at about 6 kHz include the
@@ -112,8 +112,10 @@ the loop filter 26.6 nA once released, against 35 nA before.
 At power-up the comparator's timer holds its inputs at its own vcm for 1.5 to 2.3 ms. The detector's clear is
 held asserted, so up and dn stay low, until run rises. A counter in the detector (pfd, section Start) clears
 while the hold is asserted and afterwards adds, on each rising VCO edge, the charge that a 75 fF window node
-takes to reach the threshold of the pfet that gates it. run rises when the 0.6 pF count node passes an nfet
-threshold, so the count follows a capacitor ratio. While run is low the loop filter ties vctrl to a vdd/2 divider
+takes to reach the threshold of the pfet that gates it. The 0.6 pF count node passes an nfet threshold after
+about four edges, so the count follows a capacitor ratio, and run then rises on the next falling VCO edge. The
+detector so starts half a period from the next rising edge and reads the first phase error within half a period
+(doc/failures/pfd-start-phase.md). While run is low the loop filter ties vctrl to a vdd/2 divider
 and rnode to the transconductor's reference vref, so C1 itself holds vdd/2 less vref. The divider is switched
 off with the preset.
 
@@ -141,35 +143,35 @@ The system deck runs 12 ms from a supply ramp with Gear integration (doc/failure
 is the start of the first period after which every replica period stays within 0.5% of the final frequency,
 which must lie within 0.1% of the reference.
 
-The cold starts gave the following figures. The runs are the netlist of this change except the first tt row,
-which is the run before the gate line's start-up pfet was added.
+The cold starts of the final netlist gave the following figures.
 
 | Corner | Hold ends | First VCO edge | Detector starts | Lock | VCO error, last 2 ms | Gain | Supply | Time points, Newton iterations |
 |---|---|---|---|---|---|---|---|---|
-| tt, before the start-up pfet | 1.92 ms | 2.11 ms | 2.60 ms | 6.65 ms | -0.029% | 39.15 dB | 3.940 uA | 32424, 365884 |
-| tt | 1.92 ms | 2.91 ms | 3.43 ms | still settling at 12 ms | -0.109% | 39.15 dB | 3.941 uA | 31233, 346801 |
-| ss_cold | 1.62 ms | 1.70 ms | 2.40 ms | still settling at 12 ms | -0.53% | 39.73 dB | 4.081 uA | 33671, 389748 |
-| ff_hot | 2.35 ms | 2.46 ms | 2.78 ms | 7.03 ms | -0.053% | 38.65 dB | 4.010 uA | 30871, 342774 |
-| ss_hot | 2.01 ms | 2.16 ms | 2.75 ms | not locked, vctrl 1.37 V | -8.7% | 38.28 dB | 4.439 uA | 28412, 294677 |
+| tt | 1.92 ms | 2.91 ms | 3.54 ms | 7.65 ms | -0.077% | 39.15 dB | 3.940 uA | 31176, 342951 |
+| ss_cold | 1.62 ms | 1.70 ms | 2.49 ms | still settling at 12 ms | -0.89% | 39.80 dB | 4.069 uA | 34418, 406686 |
+| ff_hot | 2.35 ms | 2.46 ms | 2.85 ms | 6.90 ms | -0.039% | 38.65 dB | 4.005 uA | 31324, 347719 |
+| ss_hot | 2.01 ms | 2.16 ms | 2.81 ms | not locked, vctrl 1.32 V | -8.8% | 38.22 dB | 4.434 uA | 28110, 294295 |
 
 The detector's start and the preset work at every corner: vctrl stays at vdd/2 until run rises and no longer runs
-to the V-to-I's top. The post script stops at its lock check at ss_cold, so that row's start times, error,
-gain and supply were read from the run's data with the post script's own measures. ss_hot cannot lock until the
-new V-to-I is in, because the present one stops near 7.35 kHz there. The clean-clone run of e48adde took 28954
-time points and 390961 Newton iterations for 16 ms at tt, so
-the 12 ms deck costs about the same in all, but about 1.5 times the time points and 1.3 times the iterations per
-simulated millisecond, which Gear's method adds (with the trapezoidal rule the same netlist took 1713 points and
-22827 iterations a millisecond, against 1810 and 24435 before).
+to the V-to-I's top. The post script stops at its lock check at ss_cold, so that row's start times, error, gain
+and supply were read from the run's data with the post script's own measures. ss_hot cannot lock until the new
+V-to-I is in, because the present one stops near 7.35 kHz there, and it is expected to fail until then.
+
+The clean-clone run of e48adde took 28954 time points and 390961 Newton iterations for 16 ms at tt, so the 12 ms
+deck costs about the same in all, but about 1.4 times the time points and 1.2 times the iterations per simulated
+millisecond, which Gear's method adds. With the trapezoidal rule the loop of this change took 1713 points and
+22827 iterations a millisecond at tt, against 1810 and 24435 before.
 
 ## 7. Open points
 
-Lock within 8 ms is met at ff_hot only. Two causes remain, and neither is the loop's stability.
+Lock within 8 ms is met at tt and ff_hot, not at ss_cold. Two causes remain, and neither is the loop's
+stability.
 
 - The present V-to-I locks at 1.05 to 1.11 V, while the preset puts vctrl at vdd/2 (0.85 to 0.95 V), where the
-  replica runs 22 to 27% slow. With the crossover at 280 to 420 Hz at the K_osc that this V-to-I has at those
-  points (10 to 14 kHz/V), acquiring and settling from that error takes about 5 ms after the detector starts,
-  with about 4% of overshoot. The new V-to-I puts the nominal lock point near the preset, which removes most of
-  that error at tt. The lock times must be rerun with it.
+  replica runs 22 to 27% slow. At ss_cold this V-to-I's K_osc is about 10 kHz/V, which gives a natural frequency
+  of 170 Hz and a damping of 0.8, so acquiring and settling from that error takes about 5 ms after the detector
+  starts, with 4% of overshoot. The new V-to-I puts the nominal lock point near the preset and K_osc near
+  15 kHz/V, and the lock times must be rerun with it.
 - After the comparator's hold, its stored input level relaxes for several milliseconds, which moves the VCO
   edge against the replica's zero crossing by up to 30 us. The loop holds the clock on the reference meanwhile,
   so the replica, on which lock is read, runs up to 1.5% off (doc/failures/comparator-hold-release-phase.md).

@@ -22,7 +22,7 @@ the C1 preset, but before the gate line's start-up pfet, the release fell near a
 started 0.17 ms after the hold, but the delay from the replica's zero crossing to the VCO edge grew from 7 us to
 38 us between 4 and 9 ms, the value that tt shows from its release on. Meanwhile the loop held the clock on the
 reference, the replica ran up to 1.5% fast, and lock, which is read on the replica, came at 9.03 ms. With the
-final netlist the delay moved only from 34 to 40 us and lock came at 7.03 ms.
+final netlist the delay moved only from 34 to 40 us and lock came at 6.90 ms.
 
 ## 3. Fix
 
