@@ -8,14 +8,14 @@
 .include $ROOT/design/replica.spice
 
 * vctrl at the nominal lock of tt (tuned bench), so every block carries its
-* locked current; at other corners the figures hold at that vctrl. vctrl ramps
-* with the supply, because a forced vctrl drove 45 uA into the unpowered loop
-* filter and held the ramp to nanosecond steps. The reference runs and the
-* tone is off.
+* locked current; at other corners the figures hold at that vctrl. The split is
+* taken at the DC operating point, with the replica at rest and the clocks
+* static. A 5 ms transient of this deck did not pass 20 us of its supply ramp in
+* 30 minutes, while the system deck's own total is taken from its transient.
 .param vlock = 0.834
 
 * ---- Supply, one ammeter a block ----------------------------------------------
-vsup   vdd      0        pwl(0 0 100u {vdd})
+vsup   vdd      0        {vdd}
 vcore  vdd      vdd_core     0
 vfilt  vdd      vdd_filter   0
 vrepl  vdd      vdd_replica  0
@@ -24,7 +24,7 @@ vloop  vdd      vdd_loop     0
 vv2i   vdd      vdd_vtoi     0
 vtrimd vdd      vdd_trim     0
 vbiasd vdd      vdd_bias     0
-iiref  0        iref     pwl(0 0 100u 20n)
+iiref  0        iref     20n
 
 * ---- Pins -----------------------------------------------------------------------
 vref   refsrc   0  pulse(0 {vdd} 62.5u 1u 1u 61.5u 125u)
@@ -42,7 +42,7 @@ rc2    code2    0        100k
 rc1    code1    0        100k
 rc0    code0    0        100k
 raz    az       0        100k
-vctl   vctrl    0  pwl(0 0 100u {vlock})
+vctl   vctrl    0  {vlock}
 cloadp outp     0  2p
 cloadn outn     0  2p
 
@@ -75,32 +75,21 @@ cwlead lead   0 10f
 cwhold hold   0 10f
 cwrun  run    0 10f
 
-* The current is averaged over 4 to 5 ms, after the comparator's hold and the
-* detector's start. The ammeters' sum is the macro's supply current.
-.option klu method=gear
+.option klu
 .control
 set num_threads=1
-save i(vcore) i(vfilt) i(vrepl) i(vcmp) i(vloop) i(vv2i) i(vtrimd) i(vbiasd) i(vsup)
-tran 1u 5m 0 2u
-meas tran core_na    avg i(vcore)  from=4m to=5m
-meas tran filter_na  avg i(vfilt)  from=4m to=5m
-meas tran replica_na avg i(vrepl)  from=4m to=5m
-meas tran cmp_na     avg i(vcmp)   from=4m to=5m
-meas tran loop_na    avg i(vloop)  from=4m to=5m
-meas tran vtoi_na    avg i(vv2i)   from=4m to=5m
-meas tran trim_na    avg i(vtrimd) from=4m to=5m
-meas tran bias_na    avg i(vbiasd) from=4m to=5m
-meas tran total_na   avg i(vsup)   from=4m to=5m
-let scale = -1e9
-let core_current_na    = core_na * scale
-let filter_current_na  = filter_na * scale
-let replica_current_na = replica_na * scale
-let cmp_current_na     = cmp_na * scale
-let loop_current_na    = loop_na * scale
-let vtoi_current_na    = vtoi_na * scale
-let trim_current_na    = trim_na * scale
-let bias_current_na    = bias_na * scale
-let total_current_na   = total_na * scale
+op
+* each ammeter carries its block's current from vdd, vsup the sum out of the supply
+let scale = 1e9
+let core_current_na    = i(vcore) * scale
+let filter_current_na  = i(vfilt) * scale
+let replica_current_na = i(vrepl) * scale
+let cmp_current_na     = i(vcmp) * scale
+let loop_current_na    = i(vloop) * scale
+let vtoi_current_na    = i(vv2i) * scale
+let trim_current_na    = i(vtrimd) * scale
+let bias_current_na    = i(vbiasd) * scale
+let total_current_na   = -i(vsup) * scale
 echo "core_current_na = $&core_current_na"
 echo "filter_current_na = $&filter_current_na"
 echo "replica_current_na = $&replica_current_na"
@@ -110,6 +99,5 @@ echo "vtoi_current_na = $&vtoi_current_na"
 echo "trim_current_na = $&trim_current_na"
 echo "bias_current_na = $&bias_current_na"
 echo "total_current_na = $&total_current_na"
-rusage all
 .endc
 .end
