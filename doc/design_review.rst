@@ -274,3 +274,88 @@ its status. Figures name their run and source; "clean-clone run" is the ``.ci/ru
      - The resonators bench places four schematic cmfb cells and one gmc_bias around the extracted core.
      - ``signoff run signoff/core.toml``.
      - Met on the extracted core: -0.40%, +0.30%, -1.18% at tt, ss_cold, ff_hot.
+
+5. Review of the drawn core and of the plan revised after it
+=============================================================
+
+The drawn core was reviewed from a clean-clone ``.ci/run`` and from single-bench runs inside the specification's
+ranges (D), and the plan revised for those findings was read once more (P). The table gives each case with the
+change made, the test or run that covers it and its status. Figures are from the extracted core with every other
+block from its schematic, from ``signoff sim`` runs of the benches named, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 25 25 16
+
+   * - #
+     - Case
+     - Change
+     - Test or run
+     - Status
+   * - D1
+     - At ss, 1.7 V, 70 C with high R and C the V-to-I topped out below the replica's need (7350 Hz at
+       vctrl = 1.7 V), and mismatch samples at 70 C needed vctrl above 1.4 V.
+     - ss_hot is a locked corner. The V-to-I runs its pair and fold at a quarter of itot with a 4:1 copy, a
+       10 nA fixed current and a 2 x 17.6 nA tail, so itot spans 0.38 to 1.78 of nominal
+       (``doc/tuning.md``).
+     - The tuning bench and its rows ``tuning_range_top`` and ``tuning_range_bottom`` at four corners; the
+       vctrl rows on the corners and on the mismatch samples.
+     - Met: 10070 to 12669 Hz at 1.4 V and 3114 to 3915 Hz at 0.3 V; tuned vctrl 0.828 to 0.915 V.
+   * - D2
+     - Up stayed asserted while the VCO clock was missing after power-up, so vctrl ran into the V-to-I's top
+       and lock took 9.8 to 13.7 ms.
+     - The detector stays in its clear until about four VCO edges follow the comparator's hold and starts on
+       a falling VCO edge; C1 is preset to vdd/2 until then; the trim mirror's gate line is pulled down at
+       power-up (``doc/loop.md``).
+     - The system bench at four corners, with the start times it prints.
+     - Lock 6.27, 5.53, 5.77, 8.14 ms at tt, ss_cold, ff_hot, ss_hot: the 8 ms budget is missed at ss_hot by
+       0.14 ms (limit 15 ms met). The late clock comes from the comparator's hold release, noted and not
+       mended (``doc/failures/comparator-hold-release-phase.md``).
+   * - D3
+     - Tuned Q was 4.2 to 4.4 and the system gain at ff_hot 0.10 dB inside its limit.
+     - gm4 on sixth-unit lines with a six-device pair, gm1 at 40 units set for 40 dB, ngl_pair tail at 0.43 of
+       a unit. A row of the project's own on Q.
+     - ``tuned_q`` and ``gain_resonance`` at four corners; ``function`` in the system bench;
+       ``benches/blocks/gm_ratios.sp``.
+     - Met: Q 5.03 to 5.15, gain 39.62 to 40.33 dB (tuned), 39.37 to 40.05 dB (system).
+   * - D4
+     - The supply current at tt had no margin (3.95 uA).
+     - gm1's current down 8.7%, the V-to-I at 159 nA against 235 nA, the gm4 load line at a sixth of a unit.
+     - ``system.idd_ua`` at tt; ``benches/blocks/current_split.sp``.
+     - Met: 3.71 uA at tt against 3.8.
+   * - D5
+     - An AC ran from a failed operating point and read a dead filter at -60 dB.
+     - Every operating point before an AC or a current reading comes from a reset session, tries a DC search,
+       a supply step and a supply ramp in turn, and is checked against the filter's common modes and the trim
+       mirror's ratio for the code; the bench fails and names each cause when none passes.
+     - ``tests/test_operating_point.py`` hands the method a dead filter state, a bias off the code and
+       ngspice's failure messages. The trimmed mismatch row on all ten samples.
+     - Method done; tuned at ss_cold now reads its AC after a supply step where the DC search fails.
+   * - P5
+     - The planned V-to-I capped itot at 120 nA, short of the 1.45 of nominal that the budget asks for.
+     - As D1; lock points sit at 29% to 73% of the pair's steering, the input keeps 0.16 V of VDS at 1.4 V and
+       1.7 V.
+     - ``benches/blocks/vtoi.sp`` at the locked and crossed corners.
+     - Met.
+   * - P6
+     - Keeping Gm1 = 100 Gm4 while Gm4 drops for Q = 5 gave about 38.3 dB.
+     - Gm1 set for the gain at Q = 5 (40 units), not as a multiple of Gm4.
+     - ``tuned.gain_db`` and ``tuned.q`` at four corners.
+     - Met, as D3.
+   * - P7
+     - The trim mirror's gate line and the gmc_bias node put poles near 6 kHz, and the loop kept 31 to 40
+       degrees at the largest K_osc.
+     - Crossover lowered: Ich 2.5 nA, R 71 Mohm, C2 = C1/38; the follower kept at its 124 nA.
+     - ``benches/blocks/tail_ac.sp`` at four corners and ``buntune/loop.py`` (``doc/loop.md`` section 3,
+       ``tests/test_loop.py``).
+     - Met: 52.1 to 56.6 degrees at the measured K_osc, 46.9 to 49.6 degrees at 21 kHz/V.
+   * - P8
+     - A detector released when the hold ends pumps vctrl up while the replica has not started.
+     - As D2.
+     - The system bench at ss_hot, where the replica starts slowest.
+     - Detector start 3.37 ms at ss_hot; vctrl held at vdd/2 until then.
+   * - P9
+     - Four corners did not fit the CI time with a 16 ms deck.
+     - The system deck runs 12 ms.
+     - A timed clean-clone ``.ci/run`` (README section 3).
+     - See README section 3.

@@ -26,18 +26,16 @@ rc0    code0  0        100k
 raz    az     0        100k
 
 * ---- Control voltage at the corner's lock point -------------------------------------
-* tuned.vctrl_v at code 8 (.ci/run of e48adde). ss_hot cannot reach 8 kHz with
-* this V-to-I, whose current stops rising near 1.24 V there, so it sits at 1.1 V,
-* below the flat top and at a little less current than its lock needs. Other
-* corners take 0.93 V.
+* tuned.vctrl_v at code 8 (signoff sim of the tuned bench at each corner, after the
+* V-to-I's wider range). Other corners take 0.93 V.
 * The operating point converges at 0.93 V, and the ramp then walks it to the lock
 * point, because a direct start there fails at ss_cold.
 vramp  ramp   0  dc 0
 block  lock   0  v = 0.93 + v(ramp)*(
-+                    (abs(v(vdd)-1.8) < 0.01 && abs(temper-27) < 0.5) ? 0.122 :
-+                    (abs(v(vdd)-1.7) < 0.01 && abs(temper) < 0.5) ? 0.135 :
-+                    (abs(v(vdd)-1.9) < 0.01 && abs(temper-70) < 0.5) ? 0.179 :
-+                    (abs(v(vdd)-1.7) < 0.01 && abs(temper-70) < 0.5) ? 0.17 : 0)
++                    (abs(v(vdd)-1.8) < 0.01 && abs(temper-27) < 0.5) ? -0.0917 :
++                    (abs(v(vdd)-1.7) < 0.01 && abs(temper) < 0.5) ? -0.1016 :
++                    (abs(v(vdd)-1.9) < 0.01 && abs(temper-70) < 0.5) ? -0.0648 :
++                    (abs(v(vdd)-1.7) < 0.01 && abs(temper-70) < 0.5) ? -0.0154 : 0)
 
 * ---- AC inputs, vctrl and a current into the tail diode, in turn ---------------------
 vctl   vctrl  lock  dc 0 ac 1

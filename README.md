@@ -137,11 +137,11 @@ in `signoff/pending` with their figures and reasons.
 |---|---|
 | `design/` | one subcircuit a file |
 | `layout/` | the Magic script that draws the core, and the script that plots it |
-| `benches/` | sign-off benches (`system`, `tuned`, `trimmed`, `noise`, `cmfb`, and `resonators` for the core), the mismatch bench in `mismatch/` and block benches in `blocks/` |
-| `buntune/` | measurement code and the bench driver for one ngspice session |
+| `benches/` | sign-off benches (`system`, `tuned`, `tuning`, `trimmed`, `noise`, `cmfb`, and `resonators` for the core), the mismatch bench in `mismatch/` and block benches in `blocks/` |
+| `buntune/` | measurement code, the bench driver for one ngspice session and the loop's phase-margin arithmetic |
 | `signoff/` | configurations of the macro and of the drawn core, the locked limits, the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted bugs in `tests/faults/` |
-| `doc/` | design review, mismatch results and notes on design failures |
+| `doc/` | design review, tuning range, loop, mismatch and crossed-corner results, and notes on design failures |
 
 ## 7. Benches
 
@@ -150,8 +150,9 @@ ngspice session on one netlist, and only temperature, supply, sources and analys
 
 | Bench | Kind | What it does |
 |---|---|---|
-| system | deck and post script | Cold start of the whole macro (supply ramp, no initial conditions), 1 mVpp chopped tone through 50 kΩ legs, 16 ms. Prints lock time (every replica period within 0.5% of the final frequency, and the final frequency within 0.1% of the reference), gain on the 8 kHz fundamental and supply current over the last 2 ms. |
+| system | deck and post script | Cold start of the whole macro (supply ramp, no initial conditions), 1 mVpp chopped tone through 50 kΩ legs, 12 ms with Gear integration. Prints the end of the comparator's hold, the first VCO edge and the detector's start, lock time (every replica period within 0.5% of the final frequency, and the final frequency within 0.1% of the reference), gain on the 8 kHz fundamental and supply current over the last 2 ms. |
 | tuned | command | Starts the replica from a supply ramp with the reference held, checks 30 mV of amplitude, finds the vctrl that puts the replica at 8 kHz by secant steps in one transient, then takes the filter's f0, gain and Q from AC at code 8. |
+| tuning | command | Starts the replica from a supply ramp at vctrl = 0.85 V, then steps vctrl to 1.0, 1.125, 1.4, 0.7, 0.575 and 0.3 V in the same transient and prints the replica's frequency at each, with K_osc on each segment. |
 | trimmed | command | The same search at 27 C and 1.8 V, then the four-step search in one transient with the test comparator in the loop (28 reference periods a step, autozero in periods 1 to 10, majority of the 16 samples of periods 11 to 26, which two flip-flops deliver to the logic by the step's end, half a unit off), then the control search and AC at the corner with the code found. The reference pin is held low during the search so the phase detector rests; each sample is read where the reference's rising edge would cross mid-rail. |
 | noise | deck | Tunes the filter to 8 kHz by the phase of its output, then .noise at 8 kHz. An estimate: the clocked blocks add no noise in it. |
 | cmfb | deck | Opens each of the four common-mode loops at its control line and prints the worst phase margin. |

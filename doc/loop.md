@@ -39,22 +39,22 @@ The tail AC bench (`tail_ac`) takes vctrl to each corner's lock point from the t
 AC signal on vctrl and reads the replica's tail bias rvbn, whose small-signal part is proportional to the tail
 current. The gate line pd behaves as a pole pair inside the follower's loop, and its natural frequency and
 damping come from its -90 degree point and its peak. A second AC run drives a current into rvbn alone and gives
-the gmc_bias node's own pole. ss_hot cannot reach 8 kHz with the present V-to-I, so that corner sits at 1.1 V,
-below the V-to-I's flat top, at 112 nA of tail current.
+the gmc_bias node's own pole.
 
-The bench gave the following poles.
+The bench gave the following poles on the final netlist (`signoff sim benches/blocks/crossings.toml tail_ac`,
+lock points from `signoff sim signoff/buntune.toml tuned`).
 
 | Corner | vctrl | Tail diode current | First pole, vctrl to rvbn | Gate line pair | gmc_bias node | Phase at 500 Hz, 720 Hz |
 |---|---|---|---|---|---|---|
-| tt | 1.052 V | 106.7 nA | 6.27 kHz | 5.90 kHz, damping 0.36 | 6.34 kHz | -7.5, -10.9 deg |
-| ss_cold | 1.065 V | 113.0 nA | 6.25 kHz | 5.80 kHz, damping 0.38 | 7.09 kHz | -7.4, -10.8 deg |
-| ff_hot | 1.109 V | 105.4 nA | 6.59 kHz | 6.28 kHz, damping 0.33 | 5.67 kHz | -7.4, -10.7 deg |
-| ss_hot | 1.100 V | 112.2 nA | 6.11 kHz | 6.24 kHz, damping 0.37 | 5.98 kHz | -7.5, -10.9 deg |
+| tt | 0.838 V | 107.8 nA | 6.15 kHz | 5.69 kHz, damping 0.37 | 6.32 kHz | -8.0, -11.6 deg |
+| ss_cold | 0.828 V | 114.0 nA | 6.15 kHz | 5.60 kHz, damping 0.39 | 7.07 kHz | -7.9, -11.5 deg |
+| ff_hot | 0.865 V | 106.6 nA | 6.46 kHz | 6.07 kHz, damping 0.35 | 5.67 kHz | -7.9, -11.5 deg |
+| ss_hot | 0.915 V | 136.9 nA | 6.86 kHz | 6.72 kHz, damping 0.40 | 7.00 kHz | -7.2, -10.5 deg |
 
-The gmc_bias node's pole lies near 6 kHz, not near 16 kHz as the lock budget of the buntune architecture
-(section 4) assumed. The loop equations below take
-the pole pair and the gmc_bias pole as measured. At 720 Hz they give 0.4 to 1.0 degrees more lag than the
-bench's own phase, so the margins are slightly pessimistic.
+The gmc_bias node's pole lies near 6 kHz, not near the 16 kHz first estimated, because rvbn carries about 57 pF
+of tail gate. The loop equations below take the pole pair and the gmc_bias pole as measured. The V-to-I adds
+about 1 degree of lag at 720 Hz from its follower node (doc/tuning.md, section 3), which the equations leave out
+and which the margins below cover several times.
 
 ## 3. Phase margin
 
@@ -66,28 +66,24 @@ The open-loop gain from the detector's phase error to the VCO's phase is
 
 with K_osc in Hz/V, Tref = 125 us (the detector samples once a reference period, taken as half a period of
 delay), ωv the gmc_bias pole and ωn, ζ the gate line's pair. `buntune/loop.py` evaluates it
-(`tests/test_loop.py` checks it on loops of known margin). The K_osc assumed is 21 kHz/V at every corner, the top
-of the 9 to 21 kHz/V window that the new V-to-I must meet. Ich is the mean of the static up and down currents at
-vctrl = 0.9 V (`pll_charge`), R the small-signal value (`loopfilter_r`), and C1 and C2 follow the corner's MIM
-capacitance (nominal, +11.5% high, -11% low).
+(`tests/test_loop.py` checks it on loops of known margin). K_osc is taken twice: as the
+largest value that the tuning-range bench measures on the segments that hold each corner's lock
+(`signoff sim signoff/buntune.toml tuning`, doc/tuning.md) and as 21 kHz/V, the top of the 9 to 21 kHz/V window
+that the loop is sized for. Ich is the mean of the static up and down currents at vctrl = 0.9 V (`pll_charge`),
+R the small-signal value (`loopfilter_r`), and C1 and C2 follow the corner's MIM capacitance (nominal, +11.5%
+high, -11% low).
 
-The margins at the largest K_osc are these.
+The margins are these.
 
-| Corner | Ich | R | C1, C2 | Zero, C2 pole | Crossover | Phase margin | Gain margin |
+| Corner | Ich | R | C1, C2 | Zero, C2 pole | K_osc measured | Crossover, phase and gain margin | At 21 kHz/V |
 |---|---|---|---|---|---|---|---|
-| tt | 2.56 nA | 70.1 Mohm | 20.0, 0.52 pF | 114 Hz, 4.46 kHz | 591 Hz | 48.8 deg | 9.5 dB |
-| ss_cold | 2.56 nA | 68.1 Mohm | 22.3, 0.58 pF | 105 Hz, 4.12 kHz | 574 Hz | 49.9 deg | 9.8 dB |
-| ff_hot | 2.55 nA | 75.6 Mohm | 17.8, 0.46 pF | 118 Hz, 4.65 kHz | 635 Hz | 47.1 deg | 9.0 dB |
-| ss_hot | 2.56 nA | 75.3 Mohm | 22.3, 0.58 pF | 95 Hz, 3.72 kHz | 628 Hz | 47.4 deg | 8.8 dB |
+| tt | 2.56 nA | 70.1 Mohm | 20.0, 0.52 pF | 114 Hz, 4.46 kHz | 15.91 kHz/V | 455 Hz, 52.4 deg, 11.8 dB | 592 Hz, 48.5 deg, 9.4 dB |
+| ss_cold | 2.56 nA | 68.1 Mohm | 22.3, 0.58 pF | 105 Hz, 4.12 kHz | 14.43 kHz/V | 402 Hz, 54.3 deg, 12.9 dB | 574 Hz, 49.6 deg, 9.6 dB |
+| ff_hot | 2.55 nA | 75.6 Mohm | 17.8, 0.46 pF | 118 Hz, 4.65 kHz | 14.73 kHz/V | 454 Hz, 52.1 deg, 12.0 dB | 634 Hz, 46.9 deg, 8.9 dB |
+| ss_hot | 2.56 nA | 75.3 Mohm | 22.3, 0.58 pF | 95 Hz, 3.72 kHz | 10.11 kHz/V | 315 Hz, 56.6 deg, 15.5 dB | 627 Hz, 48.3 deg, 9.1 dB |
 
-At lower K_osc the crossover falls and the margin grows, as the following table shows.
-
-| K_osc | tt | ss_cold | ff_hot | ss_hot |
-|---|---|---|---|---|
-| 15 kHz/V | 430 Hz, 53.1 deg | 417 Hz, 54.2 deg | 462 Hz, 52.1 deg | 455 Hz, 53.5 deg |
-| 9 kHz/V | 271 Hz, 53.4 deg | 262 Hz, 54.6 deg | 291 Hz, 53.0 deg | 283 Hz, 56.1 deg |
-
-The former values (Ich = 5 nA, R = 50 Mohm, C2 = 1 pF) give 34.7 degrees at tt with the same poles.
+The former values (Ich = 5 nA, R = 50 Mohm, C2 = 1 pF) give 34.7 degrees at tt with the poles of the earlier
+netlist.
 
 ## 4. Pump and resistor
 
@@ -143,44 +139,33 @@ The system deck runs 12 ms from a supply ramp with Gear integration (doc/failure
 is the start of the first period after which every replica period stays within 0.5% of the final frequency,
 which must lie within 0.1% of the reference.
 
-The cold starts of the final netlist gave the following figures.
+The cold starts of the final netlist gave the following figures (`signoff sim signoff/buntune.toml system`,
+extracted core, every other block from its schematic).
 
 | Corner | Hold ends | First VCO edge | Detector starts | Lock | VCO error, last 2 ms | Gain | Supply | Time points, Newton iterations |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.92 ms | 2.91 ms | 3.54 ms | 7.65 ms | -0.077% | 39.15 dB | 3.940 uA | 31176, 342951 |
-| ss_cold | 1.62 ms | 1.70 ms | 2.49 ms | still settling at 12 ms | -0.89% | 39.80 dB | 4.069 uA | 34418, 406686 |
-| ff_hot | 2.35 ms | 2.46 ms | 2.85 ms | 6.90 ms | -0.039% | 38.65 dB | 4.005 uA | 31324, 347719 |
-| ss_hot | 2.01 ms | 2.16 ms | 2.81 ms | not locked, vctrl 1.32 V | -8.8% | 38.22 dB | 4.434 uA | 28110, 294295 |
+| tt | 1.91 ms | 2.00 ms | 2.37 ms | 6.27 ms | +0.054% | 39.69 dB | 3.712 uA | 31324, 335085 |
+| ss_cold | 1.61 ms | 1.75 ms | 2.27 ms | 5.53 ms | +0.002% | 40.05 dB | 3.851 uA | 32332, 348378 |
+| ff_hot | 2.33 ms | 2.48 ms | 2.73 ms | 5.77 ms | +0.005% | 39.37 dB | 3.778 uA | 29397, 315805 |
+| ss_hot | 1.99 ms | 2.83 ms | 3.37 ms | 8.14 ms | -0.039% | 39.95 dB | 4.676 uA | 28580, 283956 |
 
-The detector's start and the preset work at every corner: vctrl stays at vdd/2 until run rises and no longer runs
-to the V-to-I's top. The post script stops at its lock check at ss_cold, so that row's start times, error, gain
-and supply were read from the run's data with the post script's own measures. ss_hot cannot lock until the new
-V-to-I is in, because the present one stops near 7.35 kHz there, and it is expected to fail until then.
-
-The clean-clone run of e48adde took 28954 time points and 390961 Newton iterations for 16 ms at tt, so the 12 ms
-deck costs about the same in all, but about 1.4 times the time points and 1.2 times the iterations per simulated
-millisecond, which Gear's method adds. With the trapezoidal rule the loop of this change took 1713 points and
-22827 iterations a millisecond at tt, against 1810 and 24435 before.
+The detector's start and the preset work at every corner: vctrl stays at vdd/2 until run rises and never runs
+to the V-to-I's top. The clean-clone run of e48adde took 28954 time points and 390961 Newton iterations for 16 ms
+at tt, so the 12 ms deck costs about the same in all, but about 1.4 times the time points and 1.2 times the
+iterations per simulated millisecond, which Gear's method adds. With the trapezoidal rule the loop of this
+change took 1713 points and 22827 iterations a millisecond at tt, against 1810 and 24435 before.
 
 ## 7. Open points
 
-Lock within 8 ms is met at tt and ff_hot, not at ss_cold. Two causes remain, and neither is the loop's
-stability.
+Lock within the 8 ms of the lock budget is met at tt, ss_cold and ff_hot and missed at ss_hot by 0.14 ms (the
+specification's limit is 15 ms). At ss_hot the replica starts last, so the detector starts at 3.37 ms, 0.84 ms of
+it spent between the hold's end and the first VCO edge. The loop then crosses the reference at 4.4 ms, overshoots
+to +3.9% at 6 ms and settles into the 0.5% band only at 8.1 ms, more slowly than its 56 degrees of margin at the
+measured K_osc predict. An earlier state of this netlist, which released the detector on the rising VCO edge,
+locked in 5.15, 5.40, 5.65 and 6.39 ms at tt, ss_cold, ff_hot and ss_hot. That release reads up to a period of
+lag whatever the phase (doc/failures/pfd-start-phase.md), which happened to help at ss_hot, where the replica
+starts slow, so the falling-edge release was kept.
 
-- The present V-to-I locks at 1.05 to 1.11 V, while the preset puts vctrl at vdd/2 (0.85 to 0.95 V), where the
-  replica runs 22 to 27% slow. At ss_cold this V-to-I's K_osc is about 10 kHz/V, which gives a natural frequency
-  of 170 Hz and a damping of 0.8, so acquiring and settling from that error takes about 5 ms after the detector
-  starts, with 4% of overshoot. The new V-to-I puts the nominal lock point near the preset and K_osc near
-  15 kHz/V, and the lock times must be rerun with it.
-- After the comparator's hold, its stored input level relaxes for several milliseconds, which moves the VCO
-  edge against the replica's zero crossing by up to 30 us. The loop holds the clock on the reference meanwhile,
-  so the replica, on which lock is read, runs up to 1.5% off (doc/failures/comparator-hold-release-phase.md).
-  The first VCO edge follows the hold by 0.1 to 1 ms depending on the replica's phase at the release.
-
-The margins assume K_osc of 21 kHz/V and the present gmc_bias. Both must be rechecked when the new V-to-I and
-the resized gm4 and gmc_bias land: `tail_ac` at each corner with its vctrl values moved to the new lock points,
-then the table of section 3 with the K_osc that the tuning-range bench measures. A faster gmc_bias node (its
-57 pF on rvbn) and a gain-boosted gate-line driver together would let the crossover rise again.
-
-The supply current at tt is 3.94 uA against the 3.8 uA aimed at. The loop filter saves 9 nA and the gate-line
-follower keeps its 124 nA, so the rest must come from the filter periphery.
+After the comparator's hold, its stored input level relaxes for several milliseconds, which moves the VCO edge
+against the replica's zero crossing by up to 30 us (doc/failures/comparator-hold-release-phase.md). The first
+VCO edge follows the hold by 0.09 to 0.84 ms depending on the replica's phase at the release.
