@@ -48,6 +48,8 @@ def cold_start(folder):
     top.plot(1e3 * edges[1:], 1e-3 / np.diff(edges), linewidth=0.8)
     top.set_ylabel("replica (kHz)")
     top.axhline(8, color="grey", linewidth=0.6)
+    # the first crossings of the start-up are tens of kHz apart
+    top.set_ylim(6, 10)
     middle.plot(1e3 * time, vctrl, linewidth=0.8)
     middle.set_ylabel("vctrl (V)")
     bottom.plot(1e3 * time, 1e3 * vout, linewidth=0.4)

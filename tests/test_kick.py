@@ -6,16 +6,10 @@ import pathlib
 import shutil
 import subprocess
 
-import pytest
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "faults" / "no_kick.patch"
 
 
-# A listed miss (signoff/pending, kick_test): the extracted core's own asymmetry
-# now starts the replica past 30 mV by 3 ms without the kick
-# (doc/failures/tuned-no-kick-start.md).
-@pytest.mark.xfail(reason="the replica starts without its kick at the tuned bench's start", strict=False)
 def test_tuned_bench_without_kick_fails_its_amplitude_check(tmp_path):
     copy = tmp_path / "buntune"
     for folder in ("design", "benches", "buntune", "signoff", "layout"):

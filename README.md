@@ -45,67 +45,85 @@ The macro has the following pins.
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit e48adde with an empty HOME, on 8
-cores, which exited 0 in 34 minutes (2013 s). signoff/core.toml ended SIGNOFF PASS and signoff/buntune.toml
-SIGNOFF OPEN with 12 of 20 items passed (run folders `build/signoff/buntune/spec/BENCH/CORNER`). Every bench
+The figures below come from one run of `.ci/run` on a clean clone of commit 14f2e64 with an empty HOME, on 8
+cores, which exited 0 in 39 minutes (2324 s). signoff/core.toml ended SIGNOFF PASS and signoff/buntune.toml
+SIGNOFF OPEN with 17 of 24 items passed, the seven open ones being the rows of the model, the search logic and
+its flow, which are not built yet (run folders `build/signoff/buntune/spec/BENCH/CORNER`). Every bench
 simulated the core from its extraction and every other block from its schematic. The corners are tt (1.8 V,
-27 C), ss_cold (ss, 1.7 V, 0 C, high R and C) and ff_hot (ff, 1.9 V, 70 C, low R and C).
+27 C), ss_cold (ss, 1.7 V, 0 C, high R and C), ff_hot (ff, 1.9 V, 70 C, low R and C) and ss_hot (ss, 1.7 V,
+70 C, high R and C).
 
-| Row (limit) | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|
-| Whole circuit, gain on the 8 kHz fundamental (40 +- 1.5 dB) | 39.12 dB | 39.64 dB | 38.60 dB | system |
-| Lock from cold start (at most 15 ms) | 9.77 ms | 8.40 ms | 13.65 ms | system |
-| VCO against the reference, last 2 ms (within 0.1%) | +0.000% | -0.016% | +0.031% | system |
-| Supply current, locked (at most 4 uA) | 3.95 uA | (4.10 uA, tt only) | (4.01 uA, tt only) | system |
-| Tuned f0 error, code 8 (within 4%) | +1.18% | +1.94% | +0.49% | tuned |
-| Tuned gain at resonance (40 +- 1.5 dB) | 39.35 dB | 39.94 dB | 38.85 dB | tuned |
-| Tuned Q | 4.26 | 4.42 | 4.17 | tuned |
-| Replica amplitude, tuned | 62.2 mV | 73.3 mV | 47.7 mV | tuned |
-| vctrl for 8 kHz, code 8 (pump range 0.3 to 1.4 V) | 1.052 V | 1.065 V | 1.109 V | tuned |
-| Trimmed f0 error (within 1.5%) | +0.14%, code 7 | -0.13%, code 6 | -0.65%, code 7 | trimmed |
-| vctrl at the fused code (0.3 to 1.4 V) | 1.052 V | 1.065 V | 1.109 V | trimmed |
-| CMFB phase margin, worst of four loops (at least 45 deg) | 54.3 deg | 55.3 deg | 53.7 deg | cmfb |
-| Input-referred noise at 8 kHz, .noise estimate (at most 150 nV/rtHz, stretch 100) | 102.7 nV/rtHz | (tt only) | (tt only) | noise |
-| Drawn core alone, filter f0 against the replica's (within 4%) | -0.40% | +0.30% | -1.18% | resonators (core.toml) |
+| Row (limit) | tt | ss_cold | ff_hot | ss_hot | Bench |
+|---|---|---|---|---|---|
+| Whole circuit, gain on the 8 kHz fundamental (40 +- 1.5 dB) | 39.69 dB | 40.05 dB | 39.37 dB | 39.95 dB | system |
+| Lock from cold start (at most 15 ms) | 6.27 ms | 5.53 ms | 5.77 ms | 8.14 ms | system |
+| VCO against the reference, last 2 ms (within 0.1%) | +0.054% | +0.002% | +0.005% | -0.039% | system |
+| Supply current, locked (at most 4 uA) | 3.71 uA | (3.85 uA, tt only) | (3.78 uA, tt only) | (4.68 uA, tt only) | system |
+| Tuned f0 error, code 8 (within 4%) | +1.26% | +1.96% | +0.59% | +1.79% | tuned |
+| Tuned gain at resonance (40 +- 1.5 dB) | 39.96 dB | 40.33 dB | 39.62 dB | 40.32 dB | tuned |
+| Tuned Q (4.5 to 5.5, a row of the project's own) | 5.04 | 5.09 | 5.03 | 5.15 | tuned |
+| Replica amplitude, tuned | 60.9 mV | 66.8 mV | 54.7 mV | 81.1 mV | tuned |
+| vctrl for 8 kHz, code 8 (pump range 0.3 to 1.4 V) | 0.838 V | 0.828 V | 0.865 V | 0.915 V | tuned |
+| Replica at vctrl = 1.4 V (at least 8.8 kHz) | 12321 Hz | 11262 Hz | 12669 Hz | 10070 Hz | tuning |
+| Replica at vctrl = 0.3 V (at most 7.2 kHz) | 3481 Hz | 3273 Hz | 3915 Hz | 3114 Hz | tuning |
+| Largest K_osc on the segments around the lock | 15.9 kHz/V | 14.4 kHz/V | 14.7 kHz/V | 10.1 kHz/V | tuning |
+| Trimmed f0 error (within 1.5%) | +0.20%, code 7 | -0.30%, code 6 | -0.55%, code 7 | -0.28%, code 6 | trimmed |
+| vctrl at the fused code (0.3 to 1.4 V) | 0.838 V | 0.828 V | 0.865 V | 0.915 V | trimmed |
+| CMFB phase margin, worst of four loops (at least 45 deg) | 53.3 deg | 54.6 deg | 52.7 deg | 54.7 deg | cmfb |
+| Input-referred noise at 8 kHz, .noise estimate (at most 150 nV/rtHz, stretch 100) | 105.2 nV/rtHz | (tt only) | (tt only) | (tt only) | noise |
+| Drawn core alone, filter f0 against the replica's (within 4%) | -0.40% | +0.30% | -1.18% | +0.30% | resonators (core.toml) |
 
-The trimmed mismatch row runs five samples of the tt process at 0 C and at 70 C (limit 1.5%). Sample 4 at
-70 C gave no figure, because the filter's AC peak lay at the edge of its sweep, and sample 1 at 70 C needed
-vctrl = 1.45 V, above the pump's range.
+The trimmed mismatch row runs five samples of the tt process at 0 C and at 70 C (limit 1.5%), and every sample
+gave a figure. On sample 2 (at both temperatures) and at ff_hot the search fused one code below the code whose AC f0 is nearest
+8 kHz, which the comparator's residual offset explains (signoff/pending, comparator_autozero_offset).
 
 | Sample | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|
-| 0 C | -0.65%, code 7 | -0.20%, code 8 | +0.32%, code 7 | -0.63%, code 6 | -0.44%, code 7 |
-| 70 C | -0.40%, code 7 | +0.16%, code 8 | +0.26%, code 7 | no figure | -0.25%, code 7 |
+| 0 C | +0.28%, code 6 | -1.01%, code 8 | -0.62%, code 7 | -0.20%, code 6 | +0.04%, code 7 |
+| 70 C | +0.11%, code 6 | -0.47%, code 8 | -0.35%, code 7 | -0.31%, code 6 | +0.10%, code 7 |
+| vctrl, 0 C and 70 C | 0.840, 0.905 V | 0.811, 0.871 V | 0.823, 0.884 V | 0.828, 0.890 V | 0.817, 0.877 V |
 
 The drawn core passes DRC (Magic and the kit's KLayout deck) and LVS, and signoff/core.toml ends SIGNOFF PASS,
-with its planted layout fault caught by LVS. The spread of the untrimmed filter-to-replica f0 ratio is 0.67%
-(1 sigma, 30 seeds, schematic, `make mismatch`, `doc/mismatch.md`).
+with its planted layout fault caught by LVS. The spread of the untrimmed filter-to-replica f0 ratio is 0.734%
+(1 sigma, 30 seeds, schematic, `make mismatch`, `doc/mismatch.md`), against a budget of 0.7%.
 
-The figure of the filter response and the cold start below are from an earlier circuit (commit 29332c0) and
-were not redrawn from this run.
+The supply current divides as follows at the DC operating point with vctrl at the tt lock
+(`benches/blocks/current_split.sp`, schematic of every block but the extracted core). The transient total of
+the system bench is 3.71 uA, the replica's oscillation and the clocks making the difference.
+
+| Block | Current |
+|---|---|
+| core (four ota_gm2) | 1170 nA |
+| filter periphery (gm1, gm4, two CMFB, gmc_bias) | 1545 nA |
+| replica periphery (gm4 copy, ngl_pair, two CMFB, gmc_bias) | 321 nA |
+| trim mirror (outputs, gate line and its follower) | 357 nA |
+| V-to-I | 159 nA |
+| both comparators | 47 nA |
+| PFD, pump and loop filter | 44 nA |
+| Total | 3642 nA |
+
+The tuning range, the loop's poles and phase margin and the cold starts are recorded in `doc/tuning.md` and
+`doc/loop.md`. The loop keeps 52 to 57 degrees at the K_osc measured and at least 46.9 degrees at 21 kHz/V.
+The figures below are from the same clean-clone run (tt).
 
 ![Filter response at code 8, tt](doc/figures/filter_response.png)
 
 ![Cold start at tt](doc/figures/cold_start.png)
 
-The table below gives each bench's wall time in that run, with eight runs sharing the machine, and the time
-points and Newton iterations that `rusage all` reported at the end of each tt run of the clean-clone run of
-c860c09, whose circuits were the same.
+The table below gives each bench's wall time in that run, with up to eight runs sharing the machine, and the
+time points and Newton iterations of the system runs.
 
-| Bench | Runs | Wall time each | Time points, tt | Newton iterations, tt |
-|---|---|---|---|---|
-| system | 3 | 13 to 19 min | 28954 | 390961 |
-| trimmed | 13 | 8 to 12 min | 21618 | 138650 |
-| tuned | 3 | 2 to 3 min | 5648 | 30370 |
-| noise | 1 | 48 s | (no transient) | 17471 |
-| cmfb | 3 | under 10 s | (no transient) | 499 |
-| resonators (core.toml) | 3 | under 20 s | (no transient) | not read |
+| Bench | Runs | Wall time each | Time points, Newton iterations |
+|---|---|---|---|
+| system | 4 | 16 to 18 min | 28580 to 32332, 283956 to 348378 |
+| trimmed | 14 | 9 to 23 min | (reset sessions, not read) |
+| tuned | 4 | 2.6 to 3.2 min | |
+| tuning | 4 | 1.7 to 3.3 min | |
+| noise | 1 | 50 s | |
+| cmfb | 4 | under 10 s | |
 
-The same benches took about a third less wall time in the run of c860c09 (23 minutes in all), where fewer
-runs overlapped. The system transient takes 13.5 Newton iterations a point, against 2 to 5 for a healthy one,
-and the deck costs 2.4 times the same deck with vctrl forced and no PFD, pump or loop filter
-(`doc/failures/pfd-fast-latch-clear.md`). The runs add up to 115 to 190 CPU minutes (the two clean-clone runs), so a 2-core machine needs
-well over an hour.
+The runs add up to about 274 CPU minutes, 180 of them in the trimmed bench, so the 8-core run is bound by CPU
+and misses the 30 minutes aimed at, and a 2-core machine needs well over two hours (signoff/pending, ci_time).
 
 ## 4. Use
 
