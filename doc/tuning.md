@@ -74,4 +74,4 @@ The V-to-I draws 158.6 nA at the nominal lock at tt (vtoi block bench, its own s
 
 ## 6. Open items
 
-The tuning bench was run at the four corners only, not at the crossed corners, and on the nominal die only. The mismatch samples' lock points and a mismatch run of the V-to-I were not run. Two checks outside the V-to-I changed with it. The system bench gives no lock time at tt and ss_hot with this circuit: at tt single locked periods fall 0.6 to 1.2% from the reference, and at ss_hot vctrl sat at the top of its range for 5 ms before acquisition and the last 2 ms end 0.101% above the reference (see the note system-locked-dips). At tt the macro drew 3.863 uA from 12 to 14 ms, averaged from that run's record because the post script stops before the current, against 3.949 uA with the first V-to-I. tests/test_kick.py fails, because the replica now starts without its kick at the tuned bench's start (see the note tuned-no-kick-start).
+The tuning bench was run at the four corners only, not at the crossed corners, and on the nominal die only. The mismatch samples' lock points come from the trimmed bench (README section 3), and a mismatch run of the V-to-I alone was not made. With the loop's Gear integration and its detector start, the whole circuit locks at all four corners and draws 3.71 uA at tt (README section 3), and tests/test_kick.py passes again on the final netlist (doc/failures/tuned-no-kick-start.md).
