@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/buntune.toml
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test system signoff layout core crossings mismatch cases pending plots
+.PHONY: test system signoff layout core crossings mismatch cases pending plots flow
 
 # ---- Measurement and bench tests ----------------------------------------------
 test:
@@ -40,6 +40,10 @@ crossings: layout
 
 pending:
 	@cat signoff/pending
+
+# ---- Trim search logic through OpenROAD, its slack and route violations ----------
+flow:
+	$(PYTHON) benches/flow.py
 
 # ---- Generated test inputs ------------------------------------------------------------
 cases:
