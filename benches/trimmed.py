@@ -21,8 +21,17 @@ SEARCH_VDD = 1.8
 PERIODS = 28             # reference periods per step
 AUTOZERO = 10            # az high in periods 1 to 10 of each step
 DECIDE = range(11, 27)   # comparator samples counted by the majority
+BITS = (3, 2, 1, 0)
 T = plant.TREF
 EDGE = 1e-6              # reference edge time
+# The deck's reference rises at T/2 + kT. Step 0 starts at the first of these
+# edges, and each sample is read where that edge crosses mid-rail. refbuf,
+# which clocks the logic's first flip-flop, crosses within 0.1 us of it.
+FIRST_EDGE = T / 2 + EDGE / 2
+# Code and az follow the clock edge by nanoseconds in the logic. The bench
+# stops at the end of the reference's rise, where the pulse source sets a time
+# point, so each change lands on the time step after it.
+LOGIC_DELAY = EDGE / 2
 
 
 def decide(samples):
@@ -47,34 +56,50 @@ def same_die(first, second, tolerance=1e-4):
             "two dies were simulated")
 
 
+def edge(step, period):
+    """Mid-rail crossing of the reference edge that ends a period of a step.
+
+    Period 0 is the edge that starts the step, at which the logic sets the
+    step's code and raises az.
+    """
+    return FIRST_EDGE + (step * PERIODS + period) * T
+
+
+def schedule(step):
+    """Times of one step: code and az set, az cleared, step end, samples."""
+    start = edge(step, 0) + LOGIC_DELAY
+    release = edge(step, AUTOZERO) + LOGIC_DELAY
+    end = edge(step, PERIODS) + LOGIC_DELAY
+    return start, release, end, [edge(step, period) for period in DECIDE]
+
+
 def search(die, volts):
     """The successive-approximation search, one continuous transient.
 
     The reference pin is held low so that the phase detector rests; the tone
-    keeps the phase it has against the reference, and each sample is read at
-    the instant the reference's rising edge would cross mid-rail.
+    keeps the phase it has against the reference. Code and az change just after
+    the edges at which the logic changes them, and lead is read at the edges at
+    which the logic samples it. The operating point is taken with step 0's code
+    and az, which the logic sets at the first edge.
     """
     die.set_vctrl(volts)
     die.set_tone(True)
     code = 0
     die.set_code(8, test_mode=True)
     die.set_pins(az=1)
-    die.start(AUTOZERO * T, 4 * PERIODS * T + T)
-    for step, bit in enumerate((3, 2, 1, 0)):
+    die.start(schedule(0)[1], edge(len(BITS), 0) + T / 2)
+    for step, bit in enumerate(BITS):
         trial = code | (1 << bit)
-        origin = step * PERIODS * T
+        _, release, end, instants = schedule(step)
         if step:
             die.set_code(trial, test_mode=True)
             die.set_pins(az=1)
-            die.resume(origin + AUTOZERO * T)
+            die.resume(release)
         die.set_pins(az=0)
-        die.resume(origin + PERIODS * T)
+        die.resume(end)
 
         time, (lead,) = die.record("search", ["v(lead)"])
-        samples = []
-        for period in DECIDE:
-            instant = origin + (period - 1) * T + T / 2 + EDGE / 2
-            samples.append(bool(np.interp(instant, time, lead) > die.supply / 2))
+        samples = [bool(np.interp(instant, time, lead) > die.supply / 2) for instant in instants]
         leads = decide(samples)
         print(f"step {step}: code {trial:2d}, {sum(samples)} of {len(samples)} samples lead, "
               f"bit {bit} {'cleared' if leads else 'kept'}")

@@ -2,6 +2,8 @@
 // sar_trim.sv    Four-step trim search clocked by the reference
 // ----------------------------------------------------------------------------
 
+`timescale 1ns / 1ps
+
 module sar_trim (
     input  logic       clk,
     input  logic       test_en,

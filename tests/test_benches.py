@@ -47,9 +47,23 @@ def test_unequal_trim_ratios_fail_in_both_orders(first, second):
 
 
 def test_decision_samples_leave_the_autozero():
-    # two flip-flops delay each sample, so every counted sample is taken after
-    # az falls and reaches the logic before the step ends
-    assert min(trimmed.DECIDE) > trimmed.AUTOZERO
-    assert max(trimmed.DECIDE) + 2 <= trimmed.PERIODS
+    # every counted sample comes a period or more after az falls, and two
+    # flip-flops still deliver the last one before the step ends
     assert len(trimmed.DECIDE) == 16
     assert trimmed.PERIODS == 28
+    period = trimmed.T
+    assert 0 < trimmed.LOGIC_DELAY <= trimmed.EDGE
+    assert trimmed.FIRST_EDGE == pytest.approx(period / 2 + trimmed.EDGE / 2)
+    for step in range(len(trimmed.BITS)):
+        start, release, end, samples = trimmed.schedule(step)
+        assert release - start == pytest.approx(trimmed.AUTOZERO * period)
+        assert end - start == pytest.approx(trimmed.PERIODS * period)
+        assert len(samples) == 16
+        assert samples[0] - release >= period - trimmed.LOGIC_DELAY - 1e-12
+        assert end - samples[-1] >= 2 * period
+
+        # changes just after a reference edge, samples on one
+        for instant in [start - trimmed.LOGIC_DELAY, release - trimmed.LOGIC_DELAY,
+                        end - trimmed.LOGIC_DELAY] + samples:
+            edges = (instant - trimmed.FIRST_EDGE) / period
+            assert edges == pytest.approx(round(edges), abs=1e-9)
