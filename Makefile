@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/buntune.toml
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test system signoff layout core crossings mismatch cases pending plots
+.PHONY: test system signoff layout core crossings mismatch cases pending plots testmode
 
 # ---- Measurement and bench tests ----------------------------------------------
 test:
@@ -17,6 +17,18 @@ test:
 # Every bench simulates the drawn core, so the core is drawn first.
 system: layout
 	signoff sim $(CONFIG) system --corner tt
+
+# ---- Trim search from a cold start, sar_trim in d_cosim --------------------------
+# Schematic netlist at tt. TESTMODE_WAIT (test_en time, e.g. 7m) and TESTMODE_STEPS
+# are development settings: such a run goes to build/testmode/dev and is not the
+# test-mode result.
+TESTMODE_WAIT  ?=
+TESTMODE_STEPS ?=
+testmode:
+	mkdir -p build/testmode
+	iverilog -g2012 -o build/testmode/sar_trim.vvp benches/testmode/sar_trim_cosim.sv rtl/sar_trim.sv
+	$(PYTHON) benches/testmode/run.py $(if $(TESTMODE_WAIT),--wait $(TESTMODE_WAIT)) \
+	    $(if $(TESTMODE_STEPS),--steps $(TESTMODE_STEPS))
 
 # ---- Drawn core ---------------------------------------------------------------------
 # The GDS is built, never committed, so both configurations need it drawn first.

@@ -68,3 +68,31 @@ xtie3  code3 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xtiez  az    vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtied  done  vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends buntune
+
+* ============================================================================
+* Macro with the search logic
+* ============================================================================
+* sar_trim runs in d_cosim where buntune ties its outputs low. The model
+* sar_trim is the bench's own, since it names the compiled logic.
+.subckt buntune_search vdd vss inp inn outp outn ref iref trim3 trim2 trim1 trim0
++ test_en code3 code2 code1 code0 done
+
+xplant vdd vss inp inn outp outn ref iref trim3 trim2 trim1 trim0
++      test_en code3 code2 code1 code0 az lead refbuf vctrl iblf vco buntune_plant
+
+* logic input loads, estimated
+cinclk  refbuf  vss 5f
+cinlead lead    vss 2f
+cinten  test_en vss 2f
+
+* search logic and its bridges
+* An unknown output sits at mid-rail, so a logic state left unset shows up in
+* the trim mirror and the comparator at once.
+abrin  [refbuf test_en lead] [clock_d test_en_d lead_d] logic_input
+asar   [clock_d test_en_d lead_d] [code3_d code2_d code1_d code0_d done_d az_d] sar_trim
+abrout [code3_d code2_d code1_d code0_d done_d az_d] [code3 code2 code1 code0 done az] logic_output
+
+.model logic_input  adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model logic_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++                   t_rise=100p t_fall=100p
+.ends buntune_search
