@@ -80,7 +80,7 @@ from the schematic, from the runs named in section 2.
      - medium
      - The four search steps run as one transient; timed runs recorded in the README.
      - Timed CI run.
-     - A clean-clone ``.ci/run`` took 77 minutes on 8 cores, over the 30 minute aim (README section 3).
+     - A clean-clone ``.ci/run`` took 77 minutes on 8 cores, over the 30 minute aim (README section 4).
    * - 10
      - The gain of a chopped square read peak to peak is 2.1 dB high.
      - low
@@ -114,8 +114,12 @@ from the schematic, from the runs named in section 2.
      - The comparator has an ``az`` input. Each step lasts 28 periods. The search logic drives ``az`` high in
        periods 1 to 10 and counts the samples of periods 11 to 26, which reach it through two flip-flops by
        period 28.
-     - ``tests/test_benches.py`` checks the sample window; the trimmed bench drives ``az`` with that timing.
-     - Comparator and bench done; the logic is not built.
+     - ``rtl/sar_trim.sv``; the logic bench (``tb/sar_trim_tb.sv``, rows ``logic_bench`` and ``logic_reset``);
+       ``tests/test_logic.py`` probes the RTL's counted periods and decisions in Icarus and fails if the trimmed
+       bench's window, edges or majority differ; the planted fault ``tests/faults/sar_trim_late_window.patch``.
+     - Done: the logic counts the comparator's decisions at edges 11 to 26 of each step (its counts at edges 13
+       to 28), the trimmed bench samples and changes code and az at the same edges, and the planted late window
+       fails ``logic_bench`` (5193 failures in the bench run on a patched copy here).
    * - R4
      - The model's trimmed row can find its code with corner parameters and so hide the drift.
      - medium
@@ -194,7 +198,7 @@ Running the whole circuit exposed faults that the plan's review did not cover. E
 
 The design review read the first circuit and then the revised plan, and reported the cases below (C for the
 circuit, P for the plan). The table gives each case with the change made, the test or run that covers it and
-its status. Figures name their run and source; "clean-clone run" is the ``.ci/run`` named in README section 3.
+its status. Figures name their run and source; "clean-clone run" is the ``.ci/run`` named in README section 4.
 
 .. list-table::
    :header-rows: 1
@@ -357,5 +361,5 @@ block from its schematic, from ``signoff sim`` runs of the benches named, unless
    * - P9
      - Four corners did not fit the CI time with a 16 ms deck.
      - The system deck runs 12 ms.
-     - A timed clean-clone ``.ci/run`` (README section 3).
-     - See README section 3.
+     - A timed clean-clone ``.ci/run`` (README section 4).
+     - See README section 4.

@@ -2,22 +2,10 @@
 # test_benches.py    Decisions made inside the command benches
 # ----------------------------------------------------------------------------
 
-import importlib.util
-import pathlib
-
 import pytest
 
+from benchload import load
 from buntune.measure import MeasureError
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
 
 trimmed = load("trimmed")
 

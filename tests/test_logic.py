@@ -2,7 +2,6 @@
 # test_logic.py    The search logic against the trimmed bench's timing
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import os
 import pathlib
 import random
@@ -12,17 +11,12 @@ import sys
 
 import pytest
 
+from benchload import load
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "sar_trim.sv"
 STREAM_TB = ROOT / "tb" / "sar_trim_stream_tb.sv"
 FAULT = ROOT / "tests" / "faults" / "sar_trim_late_window.patch"
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 trimmed = load("trimmed")

@@ -41,9 +41,44 @@ The macro has the following pins.
 | iref | input | 20 nA reference current, sunk |
 | trim[3:0] | input | fused trim code |
 | test_en | input | test mode, high |
-| code[3:0], done | output | search result (held low: the search logic is not in the netlist yet) |
+| code[3:0], done | output | search result of sar_trim, valid while test_en and done are high; low while test_en is low |
 
-## 3. Results
+## 3. Test mode and trim
+
+The code is found once, in test mode at 27 C and 1.8 V, and fused into trim[3:0]. In normal mode (test_en low)
+the trim mirror takes trim[3:0] and the filter's current is (72 + code)/80 of the replica's. While test_en is
+high it takes code[3:0] from the search logic instead, and half a unit less, so the search decides half a step
+low and the fused code is the nearest one. The search logic `rtl/sar_trim.sv` is clocked by the buffered
+reference (refbuf) and held in reset while test_en is low. In each step the test comparator decides the sign of
+the filter's output at each rising reference edge: lead is high when the output leads the reference, so f0 is
+high and the bit under test is cleared.
+
+The tester takes these steps.
+
+1. Power up with the reference running, trim[3:0] at any code, and wait at least five coupling time constants of
+   the comparators' input networks (at most 27 ms each over the corners, so 135 ms) for the loop to lock and the
+   coupling capacitors to settle.
+2. Drive the 1 mVpp 8 kHz tone in phase with the reference into inp/inn and raise test_en.
+3. Wait for done (14.4 ms after test_en), read code[3:0] while test_en is still high, then lower test_en and fuse
+   the code into trim[3:0].
+
+The logic's timing, counted in rising reference edges after test_en rises, is the following.
+
+| Edge | Event |
+|---|---|
+| 1, 2 | test_en passes the two-flip-flop reset synchronizer |
+| 3 | step 0 starts: code 8, az high |
+| step start + 10 | az low: the test path is auto-zeroed in periods 1 to 10 of each step |
+| step start + 11 to + 26 | the comparator's 16 decisions, which reach the logic through two flip-flops at + 13 to + 28 |
+| step start + 28 | the bit under test is cleared if more than 8 of the 16 decisions lead (a tie keeps it); the next step starts with the next bit set and az high |
+| 115 | after four steps: code holds the result, done rises and az stays low |
+
+The first 12 periods of each step let the filter settle (about seven envelope time constants at Q = 5). The
+search takes 3 + 4 x 28 = 115 periods, 14.375 ms. Its bench, its flow through OpenROAD and a run of the whole
+circuit from a supply ramp with the logic in ngspice (`make testmode`, `doc/testmode.md`) are in sections 4
+and 8.
+
+## 4. Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit 14f2e64 with an empty HOME, on 8
 cores, which exited 0 in 39 minutes (2324 s). signoff/core.toml ended SIGNOFF PASS and signoff/buntune.toml
@@ -125,7 +160,7 @@ time points and Newton iterations of the system runs.
 The runs add up to about 274 CPU minutes, 180 of them in the trimmed bench, so the 8-core run is bound by CPU
 and misses the 30 minutes aimed at, and a 2-core machine needs well over two hours (signoff/pending, ci_time).
 
-## 4. Use
+## 5. Use
 
 On a fresh machine with the tools of section 5, the whole circuit from a cold start at the typical corner,
 printing lock time, gain and supply current, runs with
@@ -139,29 +174,35 @@ and the tests of the measurement code and the benches run with
 `make signoff` draws the core and runs every bench at every corner, `make core` signs off the drawn core alone
 (DRC, LVS, extraction and the resonators row), and `make pending` lists what is not met yet. `make mismatch`
 gives the spread of the untrimmed filter-to-replica f0 ratio over 30 seeds (`doc/mismatch.md`), and
-`make crossings` runs the block benches at the crossed corners into `doc/crossings.md`.
+`make crossings` runs the block benches at the crossed corners into `doc/crossings.md`. `make flow` takes the
+search logic through the OpenROAD flow (`flow/README.md`), and `make testmode` runs the trim search on the whole
+circuit from a supply ramp at tt, with the logic in ngspice, in about two hours (`doc/testmode.md`).
 
-## 5. Tools
+## 6. Tools
 
-The project needs ngspice 45, Magic 8.3 with the sky130A PDK, Python 3 with NumPy and pytest, GNU make and
+The project needs ngspice 45 (with XSPICE's d_cosim), Magic 8.3 with the sky130A PDK, Python 3 with NumPy and
+pytest, GNU make, Icarus Verilog 13, OpenROAD-flow-scripts with OpenROAD and Yosys (`$FLOW_HOME`), KLayout, and
 `signoff`, the sign-off command
 installed on the machine (`signoff help`). `signoff run signoff/buntune.toml` judges every row of the
 specification; only a run whose last line is SIGNOFF PASS is signed off. Until then the rows still open stand
 in `signoff/pending` with their figures and reasons.
 
-## 6. Layout of the repository
+## 7. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `design/` | one subcircuit a file |
 | `layout/` | the Magic script that draws the core, and the script that plots it |
-| `benches/` | sign-off benches (`system`, `tuned`, `tuning`, `trimmed`, `noise`, `cmfb`, and `resonators` for the core), the mismatch bench in `mismatch/` and block benches in `blocks/` |
+| `rtl/` | the search logic sar_trim in SystemVerilog |
+| `tb/` | the logic's self-checking bench and its reset test, for Icarus |
+| `flow/` | the OpenROAD flow's settings, constraints and corner script for sar_trim |
+| `benches/` | sign-off benches (`system`, `tuned`, `tuning`, `trimmed`, `noise`, `cmfb`, `logic`, `flow`, and `resonators` for the core), the mismatch bench in `mismatch/`, block benches in `blocks/` and the test-mode run in `testmode/` |
 | `buntune/` | measurement code, the bench driver for one ngspice session and the loop's phase-margin arithmetic |
 | `signoff/` | configurations of the macro and of the drawn core, the locked limits, the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted bugs in `tests/faults/` |
 | `doc/` | design review, tuning range, loop, mismatch and crossed-corner results, and notes on design failures |
 
-## 7. Benches
+## 8. Benches
 
 The sign-off benches are these. Each command bench simulates one die: every analysis of a run goes through one
 ngspice session on one netlist, and only temperature, supply, sources and analyses change.

@@ -1,0 +1,48 @@
+# Test-mode run of the whole circuit
+
+`make testmode` runs the trim search as the tester runs it, on the whole circuit at tt (27 C, 1.8 V), from a
+supply ramp. The search logic `rtl/sar_trim.sv` runs inside ngspice through d_cosim (Icarus Verilog's vvp,
+`benches/testmode/sar_trim_cosim.sv` packing its pins into one input and one output vector), in the macro
+`buntune_search` of `design/buntune.spice`, where the logic drives code[3:0], done and the test comparator's
+az instead of the tie-offs of `buntune`. The real test comparator decides lead in the loop. The run is too
+long for CI. Every leaf is simulated from its schematic, the core included; the extracted core was not run
+here.
+
+## 1. Sequence
+
+The deck `benches/testmode/testmode.sp` applies the following.
+
+| Time | Event |
+|---|---|
+| 0 to 0.1 ms | supply and the 20 nA reference current ramp up; trim pins at code 8, test_en low |
+| 0.1 ms on | the loop starts and locks on the 8 kHz reference (lock at tt about 6.3 ms) |
+| 122.5 ms | test_en rises on a falling reference edge, five coupling time constants (24.5 ms each at tt) after power-up; the 1 mVpp tone starts in phase with the reference |
+| edges 1 and 2 after test_en | test_en's reset synchronizer releases the logic |
+| edge 3 | step 0: code 8, az high |
+| 28 periods a step | az high for periods 1 to 10; the samples of edges 11 to 26 reach the logic through two flip-flops and decide at edge 28 |
+| edge 115 (14.375 ms after test_en) | done high, code holds the result |
+
+The run ends three periods after done. The post script `benches/testmode/post.py` then checks that the loop was
+locked on the reference before test_en (every replica period of the last ones within 0.5% of the final
+frequency, and that within 0.1% of 8 kHz), reads each step's code, its autozero length and its 16 counted
+samples from the record, checks that every logic pin sits at a level half a period after each clock edge and
+that the logic's codes follow the majority of the samples read, and that code and done hold after done. It
+then takes the normal-mode filter f0 from AC at the vctrl held before test_en, for the code found and its
+neighbours until 8 kHz is bracketed, and prints the AC-nearest code and the trimmed f0 error.
+
+## 2. Time-step settings
+
+While the locked loop only waits for the coupling capacitors, from 16 ms to 4 ms before test_en, ngspice's
+truncation-error factor for XSPICE circuits (xtrtol) is raised from 7 to 30. It is 7, the system deck's value,
+for the cold start and lock and for the last 4 ms (32 periods) before test_en and the whole search, so the state
+that the search starts from is settled under the system deck's own step control. ngspice lowers trtol to 1 for
+a circuit with an XSPICE device unless xtrtol is set; a change of xtrtol between a stop and a resume takes
+effect on the resume, which a small RC circuit with an adc_bridge showed here (over the second millisecond it
+took 186 time points unchanged and 54 after xtrtol was set to 50).
+
+`TESTMODE_WAIT` and `TESTMODE_STEPS` shorten the run while developing it. Such a run writes to
+`build/testmode/dev`, prints that it is a development setting, and gives no AC-nearest code.
+
+## 3. Result
+
+RESULT
