@@ -80,10 +80,12 @@ and 8.
 
 ## 4. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 14f2e64 with an empty HOME, on 8
-cores, which exited 0 in 39 minutes (2324 s). signoff/core.toml ended SIGNOFF PASS and signoff/buntune.toml
-SIGNOFF OPEN with 17 of 24 items passed, the seven open ones being the rows of the model, the search logic and
-its flow, which are not built yet (run folders `build/signoff/buntune/spec/BENCH/CORNER`). Every bench
+The figures below come from one run of `.ci/run` on a clean clone of commit 30124f9 with an empty HOME, on 8
+cores, which exited 0 in 42 minutes (2498 s) while the test-mode run of `doc/testmode.md` took a ninth process
+on the same machine. signoff/core.toml ended SIGNOFF PASS and signoff/buntune.toml SIGNOFF OPEN with 22 of 24
+items passed, the two open ones being the rows of the model, which is not built yet; both planted faults of
+the macro's configuration were caught, and the 81 tests passed (run folders
+`build/signoff/buntune/spec/BENCH/CORNER`). Every analog bench
 simulated the core from its extraction and every other block from its schematic. The corners are tt (1.8 V,
 27 C), ss_cold (ss, 1.7 V, 0 C, high R and C), ff_hot (ff, 1.9 V, 70 C, low R and C) and ss_hot (ss, 1.7 V,
 70 C, high R and C).
@@ -107,6 +109,11 @@ simulated the core from its extraction and every other block from its schematic.
 | CMFB phase margin, worst of four loops (at least 45 deg) | 53.3 deg | 54.6 deg | 52.7 deg | 54.7 deg | cmfb |
 | Input-referred noise at 8 kHz, .noise estimate (at most 150 nV/rtHz, stretch 100) | 105.2 nV/rtHz | (tt only) | (tt only) | (tt only) | noise |
 | Drawn core alone, filter f0 against the replica's (within 4%) | -0.40% | +0.30% | -1.18% | +0.30% | resonators (core.toml) |
+| Search logic against its phase model, failures (at most 0) | 0 | | | | logic |
+| Search logic, unknown outputs after reset (at most 0) | 0 | | | | logic |
+| Logic flow, worst setup slack over slow and fast (at least 0) | 4.396 ns | | | | flow |
+| Logic flow, worst hold slack over slow and fast (at least 0) | 0.116 ns | | | | flow |
+| Logic flow, detailed-route violations (at most 0) | 0 | | | | flow |
 
 The trimmed mismatch row runs five samples of the tt process at 0 C and at 70 C (limit 1.5%), and every sample
 gave a figure. On sample 2 (at both temperatures) and at ff_hot the search fused one code below the code whose AC f0 is nearest
@@ -139,7 +146,8 @@ the system bench is 3.71 uA, the replica's oscillation and the clocks making the
 
 The tuning range, the loop's poles and phase margin and the cold starts are recorded in `doc/tuning.md` and
 `doc/loop.md`. The loop keeps 52 to 57 degrees at the K_osc measured and at least 46.9 degrees at 21 kHz/V.
-The figures below are from the same clean-clone run (tt).
+The plots below were made by `doc/plots.py` from the clean-clone run of 14f2e64, whose system and tuned
+figures the run of 30124f9 repeated (tt).
 
 ![Filter response at code 8, tt](doc/figures/filter_response.png)
 
@@ -150,15 +158,18 @@ time points and Newton iterations of the system runs.
 
 | Bench | Runs | Wall time each | Time points, Newton iterations |
 |---|---|---|---|
-| system | 4 | 16 to 18 min | 28580 to 32332, 283956 to 348378 |
-| trimmed | 14 | 9 to 23 min | (reset sessions, not read) |
-| tuned | 4 | 2.6 to 3.2 min | |
-| tuning | 4 | 1.7 to 3.3 min | |
-| noise | 1 | 50 s | |
+| system | 4 | 16 to 19 min | 28580 to 32332, 283956 to 348378 |
+| trimmed | 14 | 9 to 21 min | (reset sessions, not read) |
+| tuned | 4 | 3.0 to 4.1 min | |
+| tuning | 4 | 2.2 to 3.8 min | |
+| flow | 1 | 90 s | |
+| noise | 1 | 54 s | |
+| logic | 1 | under 10 s | |
 | cmfb | 4 | under 10 s | |
 
-The runs add up to about 274 CPU minutes, 180 of them in the trimmed bench, so the 8-core run is bound by CPU
-and misses the 30 minutes aimed at, and a 2-core machine needs well over two hours (signoff/pending, ci_time).
+The runs add up to about 305 minutes of wall time, 207 of them in the trimmed bench, so the 8-core run is bound
+by CPU and misses the 30 minutes aimed at, and a 2-core machine needs well over two hours (signoff/pending,
+ci_time, and the attempts in `doc/failures/ci-time.md`).
 
 ## 5. Use
 
@@ -212,7 +223,9 @@ ngspice session on one netlist, and only temperature, supply, sources and analys
 | system | deck and post script | Cold start of the whole macro (supply ramp, no initial conditions), 1 mVpp chopped tone through 50 kΩ legs, 12 ms with Gear integration. Prints the end of the comparator's hold, the first VCO edge and the detector's start, lock time (every replica period within 0.5% of the final frequency, and the final frequency within 0.1% of the reference), gain on the 8 kHz fundamental and supply current over the last 2 ms. |
 | tuned | command | Starts the replica from a supply ramp with the reference held, checks 30 mV of amplitude, finds the vctrl that puts the replica at 8 kHz by secant steps in one transient, then takes the filter's f0, gain and Q from AC at code 8. |
 | tuning | command | Starts the replica from a supply ramp at vctrl = 0.85 V, then steps vctrl to 1.0, 1.125, 1.4, 0.7, 0.575 and 0.3 V in the same transient and prints the replica's frequency at each, with K_osc on each segment. |
-| trimmed | command | The same search at 27 C and 1.8 V, then the four-step search in one transient with the test comparator in the loop (28 reference periods a step, autozero in periods 1 to 10, majority of the 16 samples of periods 11 to 26, which two flip-flops deliver to the logic by the step's end, half a unit off), then the control search and AC at the corner with the code found. The reference pin is held low during the search so the phase detector rests; each sample is read where the reference's rising edge would cross mid-rail. |
+| trimmed | command | The same search at 27 C and 1.8 V, then the four-step search in one transient with the test comparator in the loop and the logic's timing (section 3): step 0 starts on the reference edge that the logic starts it on, code and az change just after the edges at which the logic changes them, and lead is read at the 16 edges whose decisions the logic counts, half a unit off; then the control search and AC at the corner with the code found. The reference pin is held low during the search so the phase detector rests, and each sample is read where the reference's rising edge would cross mid-rail. tests/test_logic.py fails if these edges or the majority differ from the RTL's in Icarus. |
 | noise | deck | Tunes the filter to 8 kHz by the phase of its output, then .noise at 8 kHz. An estimate: the clocked blocks add no noise in it. |
 | cmfb | deck | Opens each of the four common-mode loops at its control line and prints the worst phase margin. |
+| logic | command | Compiles `rtl/sar_trim.sv` with each testbench in Icarus (warnings fail it). `tb/sar_trim_tb.sv` runs the search against a model of the filter's phase against code, dies with f0 errors from fixed seeds, a noise term at each decision, ties and noisy samples near the decision, and checks every step's code, az, done and the final code against the nearest code that the model expects, printing logic.failures; `tb/sar_trim_reset_tb.sv` checks every output after reset and code and done at all times after, printing logic.unknown_outputs. |
+| flow | command | Runs the kit's stock OpenROAD flow on sar_trim for sky130hd (`flow/run.sh`, `flow/README.md`) and prints the worst setup and hold slack over the slow and fast corners with a 5% derate, and the detailed-route violations, read from the flow's own reports. |
 | resonators | deck (core.toml) | The extracted core with four schematic cmfb cells and one gmc_bias feeding both resonators, the filter's bp nodes loaded with 2 pF. Scales the bias until the replica resonator sits at 8 kHz in AC and prints the filter's f0 against it. |
