@@ -51,9 +51,10 @@ cwrun  run    vss 10f
 * ============================================================================
 * Macro
 * ============================================================================
-* The search logic is not in this netlist yet. Its outputs (code3..0, done and
-* the test comparator's autozero) are pulled low by nfets, which is what the
-* logic drives while test_en holds it in reset.
+* The analog macro as the system bench simulates it. The search logic's
+* outputs (code3..0, done and the test comparator's autozero) are pulled low by
+* nfets, which is what the logic drives while test_en holds it in reset. The
+* macro with the logic in place is buntune_search below.
 .subckt buntune vdd vss inp inn outp outn ref iref trim3 trim2 trim1 trim0
 + test_en code3 code2 code1 code0 done
 
@@ -72,8 +73,9 @@ xtied  done  vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 * ============================================================================
 * Macro with the search logic
 * ============================================================================
-* sar_trim runs in d_cosim where buntune ties its outputs low. The model
-* sar_trim is the bench's own, since it names the compiled logic.
+* The same macro with sar_trim driving code3..0, done and az where buntune
+* ties them low. sar_trim runs in d_cosim; its .model is the bench's own,
+* since it names the compiled logic.
 .subckt buntune_search vdd vss inp inn outp outn ref iref trim3 trim2 trim1 trim0
 + test_en code3 code2 code1 code0 done
 
