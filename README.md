@@ -189,6 +189,11 @@ gives the spread of the untrimmed filter-to-replica f0 ratio over 30 seeds (`doc
 search logic through the OpenROAD flow (`flow/README.md`), and `make testmode` runs the trim search on the whole
 circuit from a supply ramp at tt, with the logic in ngspice, in about two hours (`doc/testmode.md`).
 
+On a fresh clone of 7548c6b with an empty HOME, `make system`, `make test`, `make core`, `make pending`,
+`make mismatch` and `make flow`, run in that order, each exited 0 (in 940, 60, 56, 0, 102 and 77 s). `make
+signoff` is the sign-off run that `.ci/run` makes, `make crossings` was last run for `doc/crossings.md`, and
+`make testmode` was run in a working checkout (`doc/testmode.md`); none of these three was run on that clone.
+
 ## 6. Tools
 
 The project needs ngspice 45 (with XSPICE's d_cosim), Magic 8.3 with the sky130A PDK, Python 3 with NumPy and

@@ -43,6 +43,14 @@ took 186 time points unchanged and 54 after xtrtol was set to 50).
 `TESTMODE_WAIT` and `TESTMODE_STEPS` shorten the run while developing it. Such a run writes to
 `build/testmode/dev`, prints that it is a development setting, and gives no AC-nearest code.
 
-## 3. Result
+## 3. Development run
+
+Before the full run, `make testmode TESTMODE_WAIT=4m TESTMODE_STEPS=1` (22.9 CPU minutes) ran one step from
+test_en at 4 ms. The post script stopped at its lock check, since the loop locks at about 6.3 ms at tt, so it
+gave no code; the record read directly showed the sequence: step 0 started at 4.3129 ms, the third rising
+reference edge after test_en, with code 8 and az high for 10.00 periods, 16 of its 16 samples led, and step 1
+started 28 periods later with code 4. The full run below was started with the deck as committed.
+
+## 4. Result
 
 RESULT
