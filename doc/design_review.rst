@@ -105,8 +105,10 @@ from the schematic, from the runs named in section 2.
      - high
      - The coupling corner has a lower bound (6.0 to 8.7 Hz over the corners, so the longest time constant is
        about 27 ms). The tester waits five time constants after power-up before raising test_en.
-     - A search from a supply ramp with that wait.
-     - Open: the trimmed bench starts from an operating point.
+     - A search from a supply ramp with that wait: ``make testmode`` (``doc/testmode.md``), the whole circuit at tt
+       with sar_trim in d_cosim and test_en at 122.5 ms, five of tt's 24.5 ms time constants.
+     - Done at tt on the schematic: code 7, the AC-nearest code, trimmed f0 error -0.027%. Not run at other
+       corners or on the extracted core; the trimmed bench still starts its search from an operating point.
    * - R3
      - Nothing tells the test comparator when to autozero, and the synchronizer delays each sample by two
        periods.

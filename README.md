@@ -59,7 +59,7 @@ The tester takes these steps.
    the comparators' input networks (at most 27 ms each over the corners, so 135 ms) for the loop to lock and the
    coupling capacitors to settle.
 2. Drive the 1 mVpp 8 kHz tone in phase with the reference into inp/inn and raise test_en.
-3. Wait for done (14.4 ms after test_en), read code[3:0] while test_en is still high, then lower test_en and fuse
+3. Wait for done (at most 14.375 ms after test_en), read code[3:0] while test_en is still high, then lower test_en and fuse
    the code into trim[3:0].
 
 The logic's timing, counted in rising reference edges after test_en rises, is the following.
@@ -74,9 +74,11 @@ The logic's timing, counted in rising reference edges after test_en rises, is th
 | 115 | after four steps: code holds the result, done rises and az stays low |
 
 The first 12 periods of each step let the filter settle (about seven envelope time constants at Q = 5). The
-search takes 3 + 4 x 28 = 115 periods, 14.375 ms. Its bench, its flow through OpenROAD and a run of the whole
-circuit from a supply ramp with the logic in ngspice (`make testmode`, `doc/testmode.md`) are in sections 4
-and 8.
+search ends on the 3 + 4 x 28 = 115th rising edge after test_en, 114 to 115 periods (14.25 to 14.375 ms) after
+it. Its bench, its flow through OpenROAD and a run of the whole circuit from a supply ramp with the logic in
+ngspice (`make testmode`, `doc/testmode.md`) are in sections 4 and 8. That run, on the schematic at tt with test_en at 122.5 ms (five of tt's 24.5 ms coupling time
+constants), found code 7 with the real test comparator in the loop, the code whose normal-mode AC f0 is nearest
+8 kHz, for a trimmed f0 error of -0.027%; done rose 14.31 ms after test_en.
 
 ## 4. Results
 
@@ -187,7 +189,7 @@ and the tests of the measurement code and the benches run with
 gives the spread of the untrimmed filter-to-replica f0 ratio over 30 seeds (`doc/mismatch.md`), and
 `make crossings` runs the block benches at the crossed corners into `doc/crossings.md`. `make flow` takes the
 search logic through the OpenROAD flow (`flow/README.md`), and `make testmode` runs the trim search on the whole
-circuit from a supply ramp at tt, with the logic in ngspice, in about two hours (`doc/testmode.md`).
+circuit from a supply ramp at tt, with the logic in ngspice, in about three hours (`doc/testmode.md`).
 
 On a fresh clone of 7548c6b with an empty HOME, `make system`, `make test`, `make core`, `make pending`,
 `make mismatch` and `make flow`, run in that order, each exited 0 (in 940, 60, 56, 0, 102 and 77 s). `make

@@ -20,7 +20,7 @@ The deck `benches/testmode/testmode.sp` applies the following.
 | edges 1 and 2 after test_en | test_en's reset synchronizer releases the logic |
 | edge 3 | step 0: code 8, az high |
 | 28 periods a step | az high for periods 1 to 10; the samples of edges 11 to 26 reach the logic through two flip-flops and decide at edge 28 |
-| edge 115 (14.375 ms after test_en) | done high, code holds the result |
+| edge 115 (14.3125 ms after test_en) | done high, code holds the result |
 
 The run ends three periods after done. The post script `benches/testmode/post.py` then checks that the loop was
 locked on the reference before test_en (every replica period of the last ones within 0.5% of the final
@@ -53,4 +53,33 @@ started 28 periods later with code 4. The full run below was started with the de
 
 ## 4. Result
 
-RESULT
+`make testmode`, started on 369ecd3 (later commits change only comments in design/buntune.spice among the files
+it reads), gave the following. The transient took 171.2 CPU minutes (176.7 minutes of wall time, sharing the
+machine with a CI run for 42 of them).
+
+| Figure | Value |
+|---|---|
+| Lock from the supply ramp | 5.393 ms |
+| VCO against the reference, last 16 periods before test_en | -0.0115% |
+| vctrl, mean of the last 2 ms before test_en | 0.7990 V |
+| test_en | 122.501 ms |
+| Step 0 | starts 122.813 ms, code 8, az high 10.00 periods, 16 of 16 samples lead: bit 3 cleared |
+| Step 1 | starts 126.313 ms, code 4, az high 10.00 periods, 0 of 16 lead: bit 2 kept |
+| Step 2 | starts 129.813 ms, code 6, az high 10.00 periods, 0 of 16 lead: bit 1 kept |
+| Step 3 | starts 133.313 ms, code 7, az high 10.00 periods, 0 of 16 lead: bit 0 kept |
+| Shift of vctrl during the search | -0.03 mV |
+| done | 136.813 ms, on the 115th rising reference edge after test_en |
+| Code found | 7 |
+| Normal-mode f0 from AC at 0.7990 V | code 7: 7997.85 Hz (-0.027%), code 8: 8081.80 Hz (+1.022%) |
+| AC-nearest code | 7 |
+| Trimmed f0 error | -0.027% |
+
+The code that the logic found with the real test comparator in the loop equals the AC-nearest code. Every
+logic pin sat at a level half a period after each clock edge, the logic's codes followed the majority of the
+samples read from the record, and code and done held from done to the end of the run. The trimmed bench at tt,
+on the extracted core and from an operating point, fuses the same code 7 (+0.20%, README section 4); this run
+simulates the core from its schematic, whose lock point is 0.799 V against the extracted core's 0.838 V.
+
+The run is of the schematic at tt only. It was not run at another corner, on the extracted core, or over
+mismatch, and its samples were all unanimous, so it does not exercise a decision near a tie; the logic bench
+does that against its phase model.
