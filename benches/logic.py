@@ -38,7 +38,8 @@ def simulate(top, testbench, folder):
     image = folder / f"{top}.vvp"
     # Icarus warnings fail the bench too: an implicit net or a truncated
     # constant in either file would otherwise pass silently.
-    compiled = run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), str(testbench), str(RTL)], folder)
+    compiled = run(["iverilog", "-g2012", "-Wall", "-I", str(testbench.parent), "-s", top, "-o", str(image),
+                    str(testbench), str(RTL)], folder)
     (folder / f"{top}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or (compiled.stdout + compiled.stderr).strip():
         raise BenchError(f"iverilog on {testbench.name}: {(compiled.stdout + compiled.stderr).strip()[:2000]}")

@@ -14,16 +14,8 @@ module sar_trim_reset_tb;
     localparam int  SEARCH     = 4 * PERIODS;
     localparam real SETTLE     = 10.0;      // ns from an edge to lead going unknown
 
-    logic       clk = 1'b0;
-    logic       test_en = 1'bx;
-    logic       lead = 1'bx;
-    logic [3:0] code;
-    logic       done;
-    logic       az;
-
-    sar_trim dut (.clk, .test_en, .lead, .code, .done, .az);
-
-    always #(PERIOD / 2.0) clk = ~clk;
+    localparam logic IDLE = 1'bx;
+    `include "sar_trim_dut.svh"
 
     bit     after_reset = 1'b0;
     int     released = 0;

@@ -9,16 +9,8 @@ module sar_trim_stream_tb;
     localparam real PERIOD = 125000.0;  // ns
     localparam int  LENGTH = 4096;
 
-    logic       clk = 1'b0;
-    logic       test_en = 1'b0;
-    logic       lead = 1'b0;
-    logic [3:0] code;
-    logic       done;
-    logic       az;
-
-    sar_trim dut (.clk, .test_en, .lead, .code, .done, .az);
-
-    always #(PERIOD / 2.0) clk = ~clk;
+    localparam logic IDLE = 1'b0;
+    `include "sar_trim_dut.svh"
 
     bit    stream [1:LENGTH];
     int    edges;

@@ -32,16 +32,8 @@ module sar_trim_tb;
     localparam real UNCERTAIN = 1.0e-4;
 
     // ---- Device under test ----
-    logic       clk = 1'b0;
-    logic       test_en = 1'b0;
-    logic       lead = 1'b0;
-    logic [3:0] code;
-    logic       done;
-    logic       az;
-
-    sar_trim dut (.clk, .test_en, .lead, .code, .done, .az);
-
-    always #(PERIOD / 2.0) clk = ~clk;
+    localparam logic IDLE = 1'b0;
+    `include "sar_trim_dut.svh"
 
     // ---- Case under test ----
     typedef enum {RANDOM, MODEL, PATTERN} source_t;

@@ -36,8 +36,8 @@ class Logic:
         self.folder = folder
         self.image = folder / "stream.vvp"
         compiled = subprocess.run(
-            ["iverilog", "-g2012", "-Wall", "-s", "sar_trim_stream_tb", "-o", str(self.image),
-             str(STREAM_TB), str(RTL)], capture_output=True, text=True)
+            ["iverilog", "-g2012", "-Wall", "-I", str(STREAM_TB.parent), "-s", "sar_trim_stream_tb",
+             "-o", str(self.image), str(STREAM_TB), str(RTL)], capture_output=True, text=True)
         assert compiled.returncode == 0 and not compiled.stderr.strip(), compiled.stderr
         self.start = None
         self.start = self.find_start()
