@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/buntune.toml
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test system signoff layout core crossings mismatch cases pending plots flow testmode
+.PHONY: test system signoff layout core crossings mismatch cases pending plots flow testmode model
 
 # ---- Measurement and bench tests ----------------------------------------------
 test:
@@ -17,6 +17,11 @@ test:
 # Every bench simulates the drawn core, so the core is drawn first.
 system: layout
 	signoff sim $(CONFIG) system --corner tt
+
+# ---- Model: f0 spread before and after trim over 1000 dies, loop margin -----------
+MODEL_CORNER ?= tt
+model: layout
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNER)
 
 # ---- Trim search from a cold start, sar_trim in d_cosim --------------------------
 # Schematic netlist at tt. TESTMODE_WAIT (test_en time, e.g. 7m) and TESTMODE_STEPS
@@ -62,7 +67,8 @@ cases:
 	$(PYTHON) tests/cases/make_cases.py
 
 # ---- Datasheet figures from the last sign-off run -----------------------------------
-RUNS := build/signoff/buntune/spec
+# Fails, naming the file, when a bench's run is missing from RUNS.
+RUNS ?= build/signoff/buntune/spec
 plots: layout
-	$(PYTHON) doc/plots.py $(RUNS)/tuned/tt $(RUNS)/system/tt
+	$(PYTHON) doc/plots.py $(RUNS)
 	$(PYTHON_EXE) layout/plot.py

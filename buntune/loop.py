@@ -1,9 +1,13 @@
 # ----------------------------------------------------------------------------
-# loop.py    Phase margin of the charge-pump tuning loop
+# loop.py    Margins and lock transient of the tuning loop
 # ----------------------------------------------------------------------------
 
 import math
 from dataclasses import dataclass, field
+
+import numpy as np
+
+from buntune import measure
 
 
 class LoopError(Exception):
@@ -117,3 +121,171 @@ def gain_margin(loop):
     fc = crossover_hz(loop)
     f180 = _bisect(lambda f: phase_deg(loop, f) + 180.0, fc, 1e6)
     return f180, -20 * math.log10(magnitude(loop, f180))
+
+
+# ============================================================================
+# Lock transient
+# ============================================================================
+
+@dataclass
+class LockTransient:
+    """Record of a behavioural acquisition, from the detector's start.
+
+    time, vctrl and frequency are sampled at the end of every step, and
+    edges are the VCO's rising edges (s). lock is the start of the first VCO
+    period after which every period stays within 0.5% of final, the mean
+    frequency over the last 16 periods, as measure.lock_time reads the system
+    transient.
+    """
+
+    time: np.ndarray
+    vctrl: np.ndarray
+    frequency: np.ndarray
+    edges: np.ndarray
+    lock: float
+    final: float
+
+
+def loop_matrices(r, c1, c2, poles=(), pairs=()):
+    """State equations dx/dt = A x + B ich of the filter and the tail poles.
+
+    The state is vctrl (on C2), the voltage on C1, then the tail stages in
+    turn, the output of the last one driving the VCO. poles are in Hz, pairs
+    are (natural frequency in Hz, damping). Returns A, B and the indices of
+    the states that are voltages, the VCO's control last.
+    """
+    size = 2 + len(poles) + 2 * len(pairs)
+    a = np.zeros((size, size))
+    b = np.zeros(size)
+
+    # C2 dvctrl/dt = ich - (vctrl - vc1)/R
+    a[0, 0], a[0, 1] = -1 / (r * c2), 1 / (r * c2)
+    b[0] = 1 / c2
+
+    # C1 dvc1/dt = (vctrl - vc1)/R
+    a[1, 0], a[1, 1] = 1 / (r * c1), -1 / (r * c1)
+
+    # tail stages, each driven by the one before: dy/dt = wp (u - y)
+    voltages = [1, 0]
+    row = 2
+    for pole in poles:
+        wp = 2 * math.pi * pole
+        a[row, voltages[-1]], a[row, row] = wp, -wp
+        voltages.append(row)
+        row += 1
+    # A pair's second state is its output's slope over wn, so every entry of
+    # A stays near wn and the matrix exponential keeps its precision.
+    for natural, damping in pairs:
+        wn = 2 * math.pi * natural
+        a[row, row + 1] = wn
+        a[row + 1, voltages[-1]] = wn
+        a[row + 1, row], a[row + 1, row + 1] = -wn, -2 * damping * wn
+        voltages.append(row)
+        row += 2
+    return a, b, voltages
+
+
+def expm(matrix):
+    """Matrix exponential by scaling and squaring of a Taylor series."""
+    norm = np.max(np.sum(np.abs(matrix), axis=1))
+    squarings = max(0, int(math.ceil(math.log2(norm))) + 1) if norm > 0 else 0
+    scaled = matrix / 2 ** squarings
+    result = np.eye(matrix.shape[0])
+    term = np.eye(matrix.shape[0])
+    for k in range(1, 20):
+        term = term @ scaled / k
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def lock_transient(vco, preset, ich_up, ich_dn, r, c1, c2, poles=(), pairs=(), fref=8000.0,
+                   duration=12e-3, steps=256, vco_phase=0.5, ref_phase=0.5):
+    """Acquisition of the loop, cycle by cycle, from the detector's start.
+
+    vco is the VCO frequency (Hz) as a function of its control voltage, which
+    is vctrl through the tail poles. vctrl and C1 start at preset. vco_phase
+    and ref_phase are the fractions of a period that each clock has run at the
+    start, so the defaults place both next edges half a period ahead, as the
+    detector's release on the falling VCO edge does. Every reference period is
+    cut into `steps` equal steps, and the pump's on-time inside each step is
+    taken exactly from the edges, so the charge per period is exact.
+    """
+    tref = 1 / fref
+    h = tref / steps
+    a, b, voltages = loop_matrices(r, c1, c2, poles, pairs)
+    output = voltages[-1]
+
+    # exact step of the linear part, pump current held over the step
+    # The input column is scaled to unit size before the exponential, because
+    # h/C2 near 1e6 V/A would otherwise set the number of squarings.
+    size = a.shape[0]
+    scale = 1 / np.max(np.abs(b * h))
+    augmented = np.zeros((size + 1, size + 1))
+    augmented[:size, :size] = a * h
+    augmented[:size, size] = b * h * scale
+    step = expm(augmented)
+    ad, bd = step[:size, :size], step[:size, size] / scale
+
+    # start state: C1 charged to the preset, the tail stages settled
+    x = np.zeros(size)
+    x[voltages] = preset
+
+    count = int(round(duration / h))
+    time = np.arange(1, count + 1) * h
+    vctrl = np.empty(count)
+    frequency = np.empty(count)
+    edges = []
+    state = 0                       # +1 up, -1 down, 0 both off
+    phase = vco_phase               # VCO cycles
+    next_ref = (1 - ref_phase) * tref
+    f = vco(x[output])
+
+    for n in range(count):
+        start, stop = n * h, (n + 1) * h
+
+        # edges inside this step, reference first at a tie
+        events = []
+        while next_ref <= stop:
+            events.append((next_ref, 0))
+            next_ref += tref
+        cycle = math.floor(phase) + 1
+        while cycle <= phase + f * h:
+            edge = start + (cycle - phase) / f
+            events.append((edge, 1))
+            edges.append(edge)
+            cycle += 1
+        events.sort()
+
+        # phase-frequency detector and pump on-time
+        up_time = down_time = 0.0
+        cursor = start
+        for when, kind in events:
+            if state > 0:
+                up_time += when - cursor
+            elif state < 0:
+                down_time += when - cursor
+            cursor = when
+            state = min(state + 1, 1) if kind == 0 else max(state - 1, -1)
+        if state > 0:
+            up_time += stop - cursor
+        elif state < 0:
+            down_time += stop - cursor
+        ich = (ich_up * up_time - ich_dn * down_time) / h
+
+        # filter, tail poles and VCO
+        x = ad @ x + bd * ich
+        phase += f * h
+        f = vco(x[output])
+        if not (math.isfinite(f) and f > 0):
+            raise LoopError(f"VCO frequency {f!r} Hz at {stop:g} s, control {x[output]:g} V")
+        vctrl[n] = x[0]
+        frequency[n] = f
+
+    try:
+        lock, final = measure.lock_time(edges)
+    except measure.MeasureError as error:
+        raise LoopError(f"no lock in {duration:g} s: {error}") from None
+    return LockTransient(time, vctrl, frequency, np.array(edges), lock, final)
+

@@ -54,6 +54,7 @@ cloadn outn   0  2p
 
 xdut vdd 0 inp inn outp outn ref iref trim3 trim2 trim1 trim0 test_en
 +    code3 code2 code1 code0 az lead refbuf vctrl iblf vco buntune_plant
+{extra}
 .end
 """
 
@@ -81,7 +82,7 @@ PINS = ["trim3", "trim2", "trim1", "trim0", "test_en", "code3", "code2", "code1"
 class Plant:
     """One die of the macro, with vctrl forced, in one ngspice session."""
 
-    def __init__(self, folder, name):
+    def __init__(self, folder, name, header=None, extra=""):
         self.folder = pathlib.Path(folder)
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temp = float(os.environ["SIGNOFF_TEMP"])
@@ -89,9 +90,9 @@ class Plant:
             f"v{pin} {pin}_src 0 dc 0\nr{pin} {pin}_src {pin} {'10k' if pin.startswith(('trim', 'test')) else '100k'}"
             for pin in PINS)
         parents = "\n".join(f".include {ROOT / 'design' / f'{p}.spice'}" for p in PARENTS)
-        text = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        text = DECK.format(header=header or os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                            parents=parents, vdd=self.vdd, half=TREF / 2, high=TREF / 2 - 1e-6,
-                           period=TREF, fref=FREF, digital=digital)
+                           period=TREF, fref=FREF, digital=digital, extra=extra)
         deck = self.folder / f"{name}.sp"
         deck.write_text(text)
         self.session = Session(deck, self.folder, self.folder / f"{name}.ngspice.log")

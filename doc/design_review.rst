@@ -59,7 +59,10 @@ from the schematic, from the runs named in section 2.
      - medium
      - Every unit a separate W=5 L=20 nfet (100 um2).
      - Mismatch run of the trim mirror at codes 7 and 8; the model's trimmed spread.
-     - Ratio sigma 0.15%, 7-to-8 step within 6% on 8 samples. Model not built.
+     - Ratio sigma 0.15%, 7-to-8 step within 6% on 8 samples. The model bench fits the six trim groups to all 32
+       ratios of each of 20 seeds and searches 1000 dies with them; the planted fault
+       ``tests/faults/trim_bit0_wide.patch`` (bit 0 drawn at four units) takes its worst trimmed error at tt from
+       0.98% to 1.91% and fails ``f0_error_trimmed_model``.
    * - 7
      - Separate decks for replica and filter simulate two dies and count the mismatch twice.
      - medium
@@ -127,8 +130,10 @@ from the schematic, from the runs named in section 2.
      - medium
      - The model takes block parameters at 27 C and 1.8 V and at the corner, searches with the first set,
        evaluates with the second and prints the largest magnitude.
-     - The model bench.
-     - Not built.
+     - The model bench (``benches/model/run.py``).
+     - Done: each die is searched with the block parameters at 27 C and 1.8 V of the corner's process and its
+       f0 is taken with the corner's, so the drift (27 C to 70 C shrinks the seeds' ratio spread by about 12%)
+       enters the trimmed figure.
 
 2. First-cut figures
 ====================
@@ -269,12 +274,16 @@ its status. Figures name their run and source; "clean-clone run" is the ``.ci/ru
      - The decision line had no room for the filter's own noise.
      - 28 periods a step: autozero in periods 1 to 10, the decisions at the edges of periods 11 to 26 counted.
      - ``tests/test_benches.py`` checks the window; the trimmed bench runs it.
-     - Bench done; the model's noise term is not built.
+     - Done. The model takes the filter's output noise in test mode from .noise (0.50 mV rms at bp at tt, 0.50 to
+       0.51 mV over the corners), correlated from sample to sample by the envelope's decay (0.57 to 0.59), and
+       draws it at each of the 16 decisions.
    * - P3
      - The loop margin left out C2, the sampling delay and the poles between vctrl and the replica tails.
      - C2 at C1/20.
      - ``benches/blocks/tail_ac.sp`` at three corners.
-     - First pole at 5.1 kHz (tt) and 5.0 kHz (ff_hot), against above 30 kHz: open.
+     - First pole at 5.1 kHz (tt) and 5.0 kHz (ff_hot), against above 30 kHz: open. Closed by P7. The model
+       bench now fits the tail transfer at each corner's lock point (one pole and one pair) and gives 52.9, 54.0,
+       53.2 and 56.8 degrees at tt, ss_cold, ff_hot and ss_hot with the detector's half-period delay and C2.
    * - P4
      - The core's row could not run on the core alone.
      - The resonators bench places four schematic cmfb cells and one gmc_bias around the extracted core.
@@ -306,7 +315,9 @@ block from its schematic, from ``signoff sim`` runs of the benches named, unless
        (``doc/tuning.md``).
      - The tuning bench and its rows ``tuning_range_top`` and ``tuning_range_bottom`` at four corners; the
        vctrl rows on the corners and on the mismatch samples.
-     - Met: 10070 to 12669 Hz at 1.4 V and 3114 to 3915 Hz at 0.3 V; tuned vctrl 0.828 to 0.915 V.
+     - Met: 10070 to 12669 Hz at 1.4 V and 3114 to 3915 Hz at 0.3 V; tuned vctrl 0.828 to 0.915 V. In the model
+       bench every one of 1000 dies at each corner locks inside the pump's range (vctrl 0.815 to 0.924 V over the
+       four corners); the V-to-I's own mismatch is not drawn there.
    * - D2
      - Up stayed asserted while the VCO clock was missing after power-up, so vctrl ran into the V-to-I's top
        and lock took 9.8 to 13.7 ms.
@@ -317,6 +328,8 @@ block from its schematic, from ``signoff sim`` runs of the benches named, unless
      - Lock 6.27, 5.53, 5.77, 8.14 ms at tt, ss_cold, ff_hot, ss_hot: the 8 ms budget is missed at ss_hot by
        0.14 ms (limit 15 ms met). The late clock comes from the comparator's hold release, noted and not
        mended (``doc/failures/comparator-hold-release-phase.md``).
+       The model's acquisition from the detector's start to 0.5% is 2.93, 2.06, 3.18 and 3.57 ms, against 3.90,
+       3.26, 3.04 and 4.77 ms in the system runs; the model leaves out the comparator's drift after its hold.
    * - D3
      - Tuned Q was 4.2 to 4.4 and the system gain at ff_hot 0.10 dB inside its limit.
      - gm4 on sixth-unit lines with a six-device pair, gm1 at 40 units set for 40 dB, ngl_pair tail at 0.43 of
@@ -336,7 +349,9 @@ block from its schematic, from ``signoff sim`` runs of the benches named, unless
        mirror's ratio for the code; the bench fails and names each cause when none passes.
      - ``tests/test_operating_point.py`` hands the method a dead filter state, a bias off the code and
        ngspice's failure messages. The trimmed mismatch row on all ten samples.
-     - Method done; tuned at ss_cold now reads its AC after a supply step where the DC search fails.
+     - Method done; tuned at ss_cold now reads its AC after a supply step where the DC search fails. The model
+       bench's resonator decks check the same common modes and trim ratio at every operating point, on every
+       seed, and stop when one is off.
    * - P5
      - The planned V-to-I capped itot at 120 nA, short of the 1.45 of nominal that the budget asks for.
      - As D1; lock points sit at 29% to 73% of the pair's steering, the input keeps 0.16 V of VDS at 1.4 V and
@@ -354,7 +369,9 @@ block from its schematic, from ``signoff sim`` runs of the benches named, unless
      - Crossover lowered: Ich 2.5 nA, R 71 Mohm, C2 = C1/38; the follower kept at its 124 nA.
      - ``benches/blocks/tail_ac.sp`` at four corners and ``buntune/loop.py`` (``doc/loop.md`` section 3,
        ``tests/test_loop.py``).
-     - Met: 52.1 to 56.6 degrees at the measured K_osc, 46.9 to 49.6 degrees at 21 kHz/V.
+     - Met: 52.1 to 56.6 degrees at the measured K_osc, 46.9 to 49.6 degrees at 21 kHz/V. The model bench,
+       from its own block decks at each corner's lock point, gives 52.9 to 56.8 degrees, and at least 52.8
+       degrees over the K_osc of its 1000 dies.
    * - P8
      - A detector released when the hold ends pumps vctrl up while the replica has not started.
      - As D2.

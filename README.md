@@ -214,8 +214,8 @@ in `signoff/pending` with their figures and reasons.
 | `rtl/` | the search logic sar_trim in SystemVerilog |
 | `tb/` | the logic's self-checking bench and its reset test, for Icarus |
 | `flow/` | the OpenROAD flow's settings, constraints and corner script for sar_trim |
-| `benches/` | sign-off benches (`system`, `tuned`, `tuning`, `trimmed`, `noise`, `cmfb`, `logic`, `flow`, and `resonators` for the core), the mismatch bench in `mismatch/`, block benches in `blocks/` and the test-mode run in `testmode/` |
-| `buntune/` | measurement code, the bench driver for one ngspice session and the loop's phase-margin arithmetic |
+| `benches/` | sign-off benches (`system`, `tuned`, `tuning`, `trimmed`, `noise`, `cmfb`, `logic`, `flow`, and `resonators` for the core), the model bench and its block decks in `model/`, the mismatch bench in `mismatch/`, block benches in `blocks/` and the test-mode run in `testmode/` |
+| `buntune/` | measurement code, the bench driver for one ngspice session, the loop's phase margin and lock transient, and the model (`model.py`) |
 | `signoff/` | configurations of the macro and of the drawn core, the locked limits, the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted bugs in `tests/faults/` |
 | `doc/` | design review, tuning range, loop, mismatch and crossed-corner results, and notes on design failures |
@@ -235,4 +235,5 @@ ngspice session on one netlist, and only temperature, supply, sources and analys
 | cmfb | deck | Opens each of the four common-mode loops at its control line and prints the worst phase margin. |
 | logic | command | Compiles `rtl/sar_trim.sv` with each testbench in Icarus (warnings fail it). `tb/sar_trim_tb.sv` runs the search against a model of the filter's phase against code, dies with f0 errors from fixed seeds, a noise term at each decision, ties and noisy samples near the decision, and checks every step's code, az, done and the final code against the nearest code that the model expects, printing logic.failures; `tb/sar_trim_reset_tb.sv` checks every output after reset and code and done at all times after, printing logic.unknown_outputs. |
 | flow | command | Runs the kit's stock OpenROAD flow on sar_trim for sky130hd (`flow/run.sh`, `flow/README.md`) and prints the worst setup and hold slack over the slow and fast corners with a 5% derate, and the detailed-route violations, read from the flow's own reports. |
+| model | command | Measures block parameters through the run's netlist at the corner and at 27 C and 1.8 V on the corner's process: the admittance matrices of both resonators (four AC runs, one test current each), gm2's DC curve and the replica's nonlinear conductance, the trim mirror's six groups from all 32 code ratios, the test comparator's delay, the filter's test-mode gain and .noise, the V-to-I's itot against vctrl, the pump, lead-lag filter and tail poles; repeats the resonator and trim decks on 20 mismatch seeds. `buntune/model.py` then gives the tuned f0 of the nominal die, draws 1000 dies with the seeds' covariance, searches each with the 27 C parameters (offset, delay, correlated noise, majority of 16) and takes its f0 with the corner's, and gives the loop's phase margin and lock transient. At tt it also runs the tuned bench's method on the transistors and prints the agreement. |
 | resonators | deck (core.toml) | The extracted core with four schematic cmfb cells and one gmc_bias feeding both resonators, the filter's bp nodes loaded with 2 pF. Scales the bias until the replica resonator sits at 8 kHz in AC and prints the filter's f0 against it. |
