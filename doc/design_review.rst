@@ -83,7 +83,7 @@ from the schematic, from the runs named in section 2.
      - medium
      - The four search steps run as one transient; timed runs recorded in the README.
      - Timed CI run.
-     - A clean-clone ``.ci/run`` took 77 minutes on 8 cores, over the 30 minute aim (README section 4).
+     - A clean-clone ``.ci/run`` took 77 minutes on 8 cores, over the 30 minute aim; the present time is in P9.
    * - 10
      - The gain of a chopped square read peak to peak is 2.1 dB high.
      - low
@@ -205,7 +205,7 @@ Running the whole circuit exposed faults that the plan's review did not cover. E
 
 The design review read the first circuit and then the revised plan, and reported the cases below (C for the
 circuit, P for the plan). The table gives each case with the change made, the test or run that covers it and
-its status. Figures name their run and source; "clean-clone run" is the ``.ci/run`` named in README section 4.
+its status. Figures name their run and source; "clean-clone run" is the ``.ci/run`` named in README section 2.
 
 .. list-table::
    :header-rows: 1
@@ -380,6 +380,6 @@ block from its schematic, from ``signoff sim`` runs of the benches named, unless
    * - P9
      - Four corners did not fit the CI time with a 16 ms deck.
      - The system deck runs 12 ms.
-     - A timed clean-clone ``.ci/run`` (README section 4).
+     - A timed clean-clone ``.ci/run`` (README section 2).
      - Open: the clean-clone run of 30124f9 took 42 minutes on 8 cores, over the 30 aimed at; four attempts on
        the trimmed bench's cost are in ``doc/failures/ci-time.md`` (signoff/pending, ci_time).

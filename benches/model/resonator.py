@@ -27,6 +27,7 @@ NODES = {
     "replica": ("v(rbp_p)-v(rbp_n)", "v(rlpp)-v(rlpn)"),
 }
 
+LONG_STEP = "optran 1 1 1 2u 12m 0"   # the trim mirror's gate line settles slowest at 0 C
 STATE_NODES = ["outp", "outn", "flpp", "flpn", "fvcm", "rbp_p", "rbp_n", "rlpp", "rlpn", "rvcm"]
 PAIRS = {"f": [("outp", "outn"), ("flpp", "flpn")], "r": [("rbp_p", "rbp_n"), ("rlpp", "rlpn")]}
 
@@ -204,21 +205,21 @@ def nominal_die(folder, conditions_list, itot):
         lines += _op_lines(tag, temp, vdd) + _matrix_lines(tag) + _crossing_lines(tag)
     test = f"{label}_test"
     lines += _op_lines(test, *conditions_list[0], test_mode=True) + _matrix_lines(test) + _tone_lines(test)
-    figures, _ = run(folder, label, Conditions(*conditions_list[0]), _deck(itot, lines),
-                     parents=("biquad", "replica"))
 
-    results = []
-    for tag in tags:
-        entry = _bias(figures, tag, label, itot)
-        entry.update(_admittances(folder, tag))
-        entry.update(_crossings(folder, tag))
-        results.append(entry)
-    entry = _bias(figures, test, label, itot)
-    entry.update(_admittances(folder, test))
-    tone = measure.read_wrdata(folder / f"{test}_tone.data", 3)
-    entry["tone_gain"] = complex(tone[0, 1], tone[0, 2])
-    entry["noise_v"] = need(figures, [f"{test}_noise_v"], label)[0]
-    return results, entry
+    def read(figures):
+        results = []
+        for tag in tags:
+            entry = _bias(figures, tag, label, itot)
+            entry.update(_admittances(folder, tag))
+            entry.update(_crossings(folder, tag))
+            results.append(entry)
+        entry = _bias(figures, test, label, itot)
+        entry.update(_admittances(folder, test))
+        tone = measure.read_wrdata(folder / f"{test}_tone.data", 3)
+        entry["tone_gain"] = complex(tone[0, 1], tone[0, 2])
+        entry["noise_v"] = need(figures, [f"{test}_noise_v"], label)[0]
+        return results, entry
+    return _checked(folder, label, Conditions(*conditions_list[0]), itot, lines, read)
 
 
 def seed_die(folder, conditions_list, itot, seed=None):
@@ -229,14 +230,34 @@ def seed_die(folder, conditions_list, itot, seed=None):
     lines = []
     for tag, (temp, vdd) in zip(tags, conditions_list):
         lines += _op_lines(tag, temp, vdd) + _crossing_lines(tag)
-    figures, _ = run(folder, label, Conditions(*conditions_list[0], seed=seed), _deck(itot, lines),
-                     parents=("biquad", "replica"))
-    results = []
-    for tag in tags:
-        entry = _bias(figures, tag, label, itot)
-        entry.update(_crossings(folder, tag))
-        results.append(entry)
-    return results
+
+    def read(figures):
+        results = []
+        for tag in tags:
+            entry = _bias(figures, tag, label, itot)
+            entry.update(_crossings(folder, tag))
+            results.append(entry)
+        return results
+    return _checked(folder, label, Conditions(*conditions_list[0], seed=seed), itot, lines, read)
+
+
+def _checked(folder, label, conditions, itot, lines, read):
+    """Run a resonator deck until every operating point passes its check.
+
+    The DC search can land on a state off the filter's common modes (seen at
+    ss_cold, 0 C). The deck is then run again with a power-up search in force for
+    every operating point: a 12 ms supply step, since the plant's 3 ms step leaves
+    the trim mirror's gate line unsettled at 0 C, then the plant's own searches.
+    """
+    causes = []
+    for name, setting in [("dc", None), ("long supply step", LONG_STEP)] + plant.OP_SEARCHES[1:]:
+        body = _deck(itot, ([setting] if setting else []) + lines)
+        try:
+            figures, _ = run(folder, label, conditions, body, parents=("biquad", "replica"))
+            return read(figures)
+        except (DeckError, measure.MeasureError) as error:
+            causes.append(f"{name}: {error}")
+    raise DeckError(f"{label}: no checked operating point; " + "; ".join(causes))
 
 
 # ---- Large-signal curves -------------------------------------------------------------

@@ -28,59 +28,7 @@ bench.
 
 ![Drawn core](doc/figures/core_layout.png)
 
-## 2. Pins
-
-The macro has the following pins.
-
-| Pin | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.7 to 1.9 V |
-| inp, inn | input | chopped signal, 50 kΩ source in each leg, common mode vdd/2 |
-| outp, outn | output | bandpass output, 2 pF load on each pin |
-| ref | input | 8 kHz reference, 1 us edges |
-| iref | input | 20 nA reference current, sunk |
-| trim[3:0] | input | fused trim code |
-| test_en | input | test mode, high |
-| code[3:0], done | output | search result of sar_trim, valid while test_en and done are high; low while test_en is low |
-
-## 3. Test mode and trim
-
-The code is found once, in test mode at 27 C and 1.8 V, and fused into trim[3:0]. In normal mode (test_en low)
-the trim mirror takes trim[3:0] and the filter's current is (72 + code)/80 of the replica's. While test_en is
-high it takes code[3:0] from the search logic instead, and half a unit less, so the search decides half a step
-low and the fused code is the nearest one. The search logic `rtl/sar_trim.sv` is clocked by the buffered
-reference (refbuf) and held in reset while test_en is low. In each step the test comparator decides the sign of
-the filter's output at each rising reference edge: lead is high when the output leads the reference, so f0 is
-high and the bit under test is cleared.
-
-The tester takes these steps.
-
-1. Power up with the reference running, trim[3:0] at any code, and wait at least five coupling time constants of
-   the comparators' input networks (at most 27 ms each over the corners, so 135 ms) for the loop to lock and the
-   coupling capacitors to settle.
-2. Drive the 1 mVpp 8 kHz tone in phase with the reference into inp/inn and raise test_en.
-3. Wait for done (at most 14.375 ms after test_en), read code[3:0] while test_en is still high, then lower test_en and fuse
-   the code into trim[3:0].
-
-The logic's timing, counted in rising reference edges after test_en rises, is the following.
-
-| Edge | Event |
-|---|---|
-| 1, 2 | test_en passes the two-flip-flop reset synchronizer |
-| 3 | step 0 starts: code 8, az high |
-| step start + 10 | az low: the test path is auto-zeroed in periods 1 to 10 of each step |
-| step start + 11 to + 26 | the comparator's 16 decisions, which reach the logic through two flip-flops at + 13 to + 28 |
-| step start + 28 | the bit under test is cleared if more than 8 of the 16 decisions lead (a tie keeps it); the next step starts with the next bit set and az high |
-| 115 | after four steps: code holds the result, done rises and az stays low |
-
-The first 12 periods of each step let the filter settle (about seven envelope time constants at Q = 5). The
-search ends on the 3 + 4 x 28 = 115th rising edge after test_en, 114 to 115 periods (14.25 to 14.375 ms) after
-it. Its bench, its flow through OpenROAD and a run of the whole circuit from a supply ramp with the logic in
-ngspice (`make testmode`, `doc/testmode.md`) are in sections 4 and 8. That run, on the schematic at tt with test_en at 122.5 ms (five of tt's 24.5 ms coupling time
-constants), found code 7 with the real test comparator in the loop, the code whose normal-mode AC f0 is nearest
-8 kHz, for a trimmed f0 error of -0.027%; done rose 14.31 ms after test_en.
-
-## 4. Results
+## 2. Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit 30124f9 with an empty HOME, on 8
 cores, which exited 0 in 42 minutes (2498 s) while the test-mode run of `doc/testmode.md` took a ninth process
@@ -173,9 +121,61 @@ The runs add up to about 305 minutes of wall time, 207 of them in the trimmed be
 by CPU and misses the 30 minutes aimed at, and a 2-core machine needs well over two hours (signoff/pending,
 ci_time, and the attempts in `doc/failures/ci-time.md`).
 
+## 3. Pins
+
+The macro has the following pins.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V |
+| inp, inn | input | chopped signal, 50 kΩ source in each leg, common mode vdd/2 |
+| outp, outn | output | bandpass output, 2 pF load on each pin |
+| ref | input | 8 kHz reference, 1 us edges |
+| iref | input | 20 nA reference current, sunk |
+| trim[3:0] | input | fused trim code |
+| test_en | input | test mode, high |
+| code[3:0], done | output | search result of sar_trim, valid while test_en and done are high; low while test_en is low |
+
+## 4. Test mode and trim
+
+The code is found once, in test mode at 27 C and 1.8 V, and fused into trim[3:0]. In normal mode (test_en low)
+the trim mirror takes trim[3:0] and the filter's current is (72 + code)/80 of the replica's. While test_en is
+high it takes code[3:0] from the search logic instead, and half a unit less, so the search decides half a step
+low and the fused code is the nearest one. The search logic `rtl/sar_trim.sv` is clocked by the buffered
+reference (refbuf) and held in reset while test_en is low. In each step the test comparator decides the sign of
+the filter's output at each rising reference edge: lead is high when the output leads the reference, so f0 is
+high and the bit under test is cleared.
+
+The tester takes these steps.
+
+1. Power up with the reference running, trim[3:0] at any code, and wait at least five coupling time constants of
+   the comparators' input networks (at most 27 ms each over the corners, so 135 ms) for the loop to lock and the
+   coupling capacitors to settle.
+2. Drive the 1 mVpp 8 kHz tone in phase with the reference into inp/inn and raise test_en.
+3. Wait for done (at most 14.375 ms after test_en), read code[3:0] while test_en is still high, then lower test_en and fuse
+   the code into trim[3:0].
+
+The logic's timing, counted in rising reference edges after test_en rises, is the following.
+
+| Edge | Event |
+|---|---|
+| 1, 2 | test_en passes the two-flip-flop reset synchronizer |
+| 3 | step 0 starts: code 8, az high |
+| step start + 10 | az low: the test path is auto-zeroed in periods 1 to 10 of each step |
+| step start + 11 to + 26 | the comparator's 16 decisions, which reach the logic through two flip-flops at + 13 to + 28 |
+| step start + 28 | the bit under test is cleared if more than 8 of the 16 decisions lead (a tie keeps it); the next step starts with the next bit set and az high |
+| 115 | after four steps: code holds the result, done rises and az stays low |
+
+The first 12 periods of each step let the filter settle (about seven envelope time constants at Q = 5). The
+search ends on the 3 + 4 x 28 = 115th rising edge after test_en, 114 to 115 periods (14.25 to 14.375 ms) after
+it. Its bench, its flow through OpenROAD and a run of the whole circuit from a supply ramp with the logic in
+ngspice (`make testmode`, `doc/testmode.md`) are in sections 2 and 8. That run, on the schematic at tt with test_en at 122.5 ms (five of tt's 24.5 ms coupling time
+constants), found code 7 with the real test comparator in the loop, the code whose normal-mode AC f0 is nearest
+8 kHz, for a trimmed f0 error of -0.027%; done rose 14.31 ms after test_en.
+
 ## 5. Use
 
-On a fresh machine with the tools of section 5, the whole circuit from a cold start at the typical corner,
+On a fresh machine with the tools of section 6, the whole circuit from a cold start at the typical corner,
 printing lock time, gain and supply current, runs with
 
     make system
@@ -230,7 +230,7 @@ ngspice session on one netlist, and only temperature, supply, sources and analys
 | system | deck and post script | Cold start of the whole macro (supply ramp, no initial conditions), 1 mVpp chopped tone through 50 kΩ legs, 12 ms with Gear integration. Prints the end of the comparator's hold, the first VCO edge and the detector's start, lock time (every replica period within 0.5% of the final frequency, and the final frequency within 0.1% of the reference), gain on the 8 kHz fundamental and supply current over the last 2 ms. |
 | tuned | command | Starts the replica from a supply ramp with the reference held, checks 30 mV of amplitude, finds the vctrl that puts the replica at 8 kHz by secant steps in one transient, then takes the filter's f0, gain and Q from AC at code 8. |
 | tuning | command | Starts the replica from a supply ramp at vctrl = 0.85 V, then steps vctrl to 1.0, 1.125, 1.4, 0.7, 0.575 and 0.3 V in the same transient and prints the replica's frequency at each, with K_osc on each segment. |
-| trimmed | command | The same search at 27 C and 1.8 V, then the four-step search in one transient with the test comparator in the loop and the logic's timing (section 3): step 0 starts on the reference edge that the logic starts it on, code and az change just after the edges at which the logic changes them, and lead is read at the 16 edges whose decisions the logic counts, half a unit off; then the control search and AC at the corner with the code found. The reference pin is held low during the search so the phase detector rests, and each sample is read where the reference's rising edge would cross mid-rail. tests/test_logic.py fails if these edges or the majority differ from the RTL's in Icarus. |
+| trimmed | command | The same search at 27 C and 1.8 V, then the four-step search in one transient with the test comparator in the loop and the logic's timing (section 4): step 0 starts on the reference edge that the logic starts it on, code and az change just after the edges at which the logic changes them, and lead is read at the 16 edges whose decisions the logic counts, half a unit off; then the control search and AC at the corner with the code found. The reference pin is held low during the search so the phase detector rests, and each sample is read where the reference's rising edge would cross mid-rail. tests/test_logic.py fails if these edges or the majority differ from the RTL's in Icarus. |
 | noise | deck | Tunes the filter to 8 kHz by the phase of its output, then .noise at 8 kHz. An estimate: the clocked blocks add no noise in it. |
 | cmfb | deck | Opens each of the four common-mode loops at its control line and prints the worst phase margin. |
 | logic | command | Compiles `rtl/sar_trim.sv` with each testbench in Icarus (warnings fail it). `tb/sar_trim_tb.sv` runs the search against a model of the filter's phase against code, dies with f0 errors from fixed seeds, a noise term at each decision, ties and noisy samples near the decision, and checks every step's code, az, done and the final code against the nearest code that the model expects, printing logic.failures; `tb/sar_trim_reset_tb.sv` checks every output after reset and code and done at all times after, printing logic.unknown_outputs. |

@@ -300,16 +300,12 @@ The picture is plotted with KLayout from the GDS that the Magic script draws.
 
 ## 8. Known limitations
 
-The macro meets every binding row that its testbenches measure. The items below are unmet, not yet built, or
-recorded as known misses that gate nothing. Each figure names its run and source.
+The macro meets every binding row that its testbenches measure. The items below are recorded as known misses
+that gate nothing. Each figure names its run and source.
 
 | Item | Figure | Target |
 |---|---|---|
-| Model against transistors on tuned f0 (model_agreement) | not measured, because the model bench is not built | at most 0.5% at tt, the specification's |
-| Model f0 error after trim over the mismatch spread (f0_error_trimmed_model) | not measured, because the model bench is not built | at most 1.5%, the specification's, stretch 1% |
-| Model bench (model) | not built | linear loop, replica mismatch and trim search, from block parameters at 27 C and 1.8 V and at the corner |
-| Planted circuit fault that moves a figure of the model (fault_circuit_model) | not built, comes with the model | |
-| Model search with 27 C, 1.8 V parameters (review_model_search_temperature) | not built | search with 27 C, 1.8 V parameters and evaluate with the corner's |
+| Model's trimmed f0 error against the stretch (model_stretch) | 0.977%, 1.026%, 1.114% and 0.970% at tt, ss_cold, ff_hot and ss_hot, worst over 1000 dies (model bench, source model) | 1%, the specification's stretch, which gates nothing |
 | Test comparator offset after autozero (comparator_autozero_offset) | 0.82 mV sigma in all, of which 0.80 mV sigma is the DC difference of the coupled gates, and 0.039 mV sigma for the test path alone (comparator_test block bench, 20 mismatch samples, tt, schematic) | 0.05 mV sigma |
 | Comparator hold release (comparator_hold_release) | first VCO edge 0.09 to 0.84 ms after the hold, and the clock edge moves by up to 30 us against the replica while the stored level relaxes (system bench, extracted core) | not mended in the comparator |
 | Lock at ss_hot (lock_budget_ss_hot) | 8.14 ms at ss_hot, against 6.27, 5.53 and 5.77 ms at tt, ss_cold and ff_hot (system bench, extracted core) | 8 ms lock budget, within the specification's 15 ms |
@@ -330,23 +326,24 @@ sample was not run. The tuning bench was run on the nominal die at the four corn
 
 ## 9. Model
 
-The model bench is not built yet. The model will compute the tuned f0 from block parameters (each OTA's Gm and output conductance, node capacitances,
-Gm compression at the oscillation amplitude, decision delay and offset, and per-unit trim mismatch), never from a
-simulation of the tuned system. It will search the code with the parameters at 27 C and 1.8 V and evaluate
-the result with the corner's, over a spread of mismatch dies. The model bench is run by `signoff run` (bench
-`model`), and its figures will stand in the table below, whose limits are the specification's except where
-noted.
+The model predicts the tuned f0 and its spread before and after the trim from block parameters, each measured by
+a small deck through the sign-off run's own netlist at the corner and at 27 C and 1.8 V (`doc/model.md`). It
+searches each of 1000 dies with the parameters at 27 C and 1.8 V and takes the die's f0 with the corner's, and it
+never simulates the tuned system for its answer. The table gives the model bench of the clean-clone run of
+3061bd8 (source: model, with parameters from the extracted core and schematic leaves). The limits are the
+specification's except the phase margin, a design target.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
-| f0 error before trim, code 8, 1 sigma over the dies | | — | — | — | — |
-| f0 error before trim, code 8, worst die | | — | — | — | — |
-| f0 error after trim, 1 sigma over the dies | | — | — | — | — |
-| f0 error after trim, worst die | at most 1.5% (stretch 1%) | — | — | — | — |
-| Loop phase margin | at least 45 deg (design target) | — | — | — | — |
-| Dies with vctrl inside the pump range, 0.3 to 1.4 V | all dies (design target) | — | — | — | — |
-| Tuned f0, model against transistors | at most 0.5% at tt | — | — | — | — |
+| f0 error before trim, code 8, mean and sigma over the dies | | +1.14%, 0.61% | +1.79%, 0.66% | +0.46%, 0.56% | +1.84%, 0.52% |
+| f0 error before trim, code 8, worst die | within 4% | +3.04% | +3.62% | +2.12% | +3.35% |
+| f0 error after trim, lowest and highest die | | -0.90%, +0.98% | -1.03%, +0.95% | -0.80%, +1.11% | -0.97%, +0.95% |
+| f0 error after trim, worst die | at most 1.5% (stretch 1%) | 0.977% | 1.026% | 1.114% | 0.970% |
+| Loop phase margin, nominal die | at least 45 deg | 52.9 deg | 54.0 deg | 53.2 deg | 56.8 deg |
+| Dies with vctrl inside the pump range, 0.3 to 1.4 V | all dies | 100% | 100% | 100% | 100% |
+| Tuned f0, model against transistors | at most 0.5% at tt | 0.115% | | | |
 
-The spread of the model's f0 error before and after trim is shown below (model bench, source model).
+The spread of the model's f0 error before and after trim is shown below (model bench, clean-clone run of
+3061bd8, source model).
 
 ![Model f0 error before and after trim](figures/model_spread.png)

@@ -31,7 +31,7 @@ The three routes to 45 degrees compared as follows. The poles measured in sectio
 gmc_bias node, which a faster gate-line driver cannot move, so a driver at 30 kHz would still leave about 40
 degrees at the former 790 Hz crossover. Halving the output units' gate area moves only the gate line and changes
 the narrow units' current per width, which sets the trim steps. The crossover was therefore lowered, with C2
-taken to C1/40 for part of the margin, and the follower kept at its current.
+taken to C1/38 for part of the margin, and the follower kept at its current.
 
 ## 2. Poles between vctrl and the tails
 

@@ -85,7 +85,7 @@ The tuned bench gives the figures below with the present cell (signoff sim signo
 
 The total of 0.67% meets the 0.7% budget with little margin, and the common-mode loops still take 0.53% of it. The sense pairs (0.27 mV) and the ctl diode (0.31 mV of node common mode) are the largest parts left. A two-thirds copy with 2 pF of phase-advance capacitance per input gave about 0.35 mV per loop, but it moved both resonators down by 16% and pushed vctrl to 1.165 V at tt, so it was not kept. The larger ota_gm2 degeneration also advances the phase of Gm by 10 mrad at 8 kHz, which lowers the filter's Q by about 9%, and the cmfb's phase-advance capacitance lowers it further to 4.26. The gain at ff_hot keeps only 0.35 dB from its lower limit.
 
-## 5. After the Q and gain change
+## 6. After the Q and gain change
 
 gm4 was then set for Q = 5 (six pair devices on sixth-unit lines) and the ngl_pair tail cut to 0.43 of a unit. The same 30 seeds give a ratio sigma of 0.734% against the 0.7% budget, a mean of +1.10% and a nominal ratio of +0.92% (`make mismatch`, schematic, tt, itot 85 nA). The common-mode loops take 0.60% of it, the bias chain and tails 0.21%, the trim mirror 0.093% and Gm per current with the capacitors 0.27%. The fitted common-mode slopes are -0.60, -0.53, +0.84 and +0.52% per mV for the filter bp, filter lp, replica bp and replica lp nodes. The budget is missed and listed in signoff/pending.
 

@@ -77,7 +77,7 @@ machine with a CI run for 42 of them).
 The code that the logic found with the real test comparator in the loop equals the AC-nearest code. Every
 logic pin sat at a level half a period after each clock edge, the logic's codes followed the majority of the
 samples read from the record, and code and done held from done to the end of the run. The trimmed bench at tt,
-on the extracted core and from an operating point, fuses the same code 7 (+0.20%, README section 4); this run
+on the extracted core and from an operating point, fuses the same code 7 (+0.20%, README section 2); this run
 simulates the core from its schematic, whose lock point is 0.799 V against the extracted core's 0.838 V.
 
 The run is of the schematic at tt only. It was not run at another corner, on the extracted core, or over

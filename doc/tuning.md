@@ -74,4 +74,4 @@ The V-to-I draws 158.6 nA at the nominal lock at tt (vtoi block bench, its own s
 
 ## 6. Open items
 
-The tuning bench was run at the four corners only, not at the crossed corners, and on the nominal die only. The mismatch samples' lock points come from the trimmed bench (README section 4), and a mismatch run of the V-to-I alone was not made. With the loop's Gear integration and its detector start, the whole circuit locks at all four corners and draws 3.71 uA at tt (README section 4), and tests/test_kick.py passes again on the final netlist (doc/failures/tuned-no-kick-start.md).
+The tuning bench was run at the four corners only, not at the crossed corners, and on the nominal die only. The mismatch samples' lock points come from the trimmed bench (README section 2), and a mismatch run of the V-to-I alone was not made. With the loop's Gear integration and its detector start, the whole circuit locks at all four corners and draws 3.71 uA at tt (README section 2), and tests/test_kick.py passes again on the final netlist (doc/failures/tuned-no-kick-start.md).

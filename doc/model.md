@@ -1,0 +1,134 @@
+# buntune model
+
+## 1. Design
+
+The model predicts the filter's tuned f0 and its spread over mismatch, before and after the trim search, from
+parameters that small block decks measure through the sign-off run's own netlist. It never simulates the tuned
+system for its answer. `buntune/model.py` holds the equations and `benches/model/run.py` the bench that measures
+the parameters and prints the figures. Each run takes the parameters at its corner and at 27 C and 1.8 V on the
+corner's process, searches every model die with the second set, as the tester does, and takes the die's f0 with
+the first.
+
+Each resonator is described per side by its two nodes. With C1 and g1 on bp, C2 and g2 on lp, gm2 driving lp from
+bp and gm3 driving bp from lp (both complex, so their excess phase is kept), the bp admittance with lp folded in is
+
+    Y(f) = g1 + j2πf·C1 - gm3·gm2 / (g2 + j2πf·C2)
+
+The filter's f0 is where Im Y(f) = 0, which is where the phase of the bp voltage against an injected current
+crosses zero. The replica oscillates where det Y = 0 for a real g1, which fixes its frequency and the net bp
+conductance g1,osc that its nonlinear conductance must settle at. Its amplitude A is the bp peak at which
+
+    g1 + G_nl(A) - G_nl(0) = g1,osc(A)
+
+with G_nl the describing-function conductance of the gm4 copy and the cross-coupled pair, and gm2 and gm3 scaled
+by their own describing-function compression at A and at the lp peak. Every Gm follows its current as I^α, and α
+is measured. With the replica locked at the reference, the filter's f0 at code c is
+
+    f0 = fref · ρ · e^x · (r(c) / r(8))^αf · (I_lock / I0)^(αf - αr)
+    I_lock = I0 · (fref / (f_r · e^y))^(1 / αr)
+
+where ρ is the nominal filter-to-replica ratio at the decks' itot I0, f_r the replica's nominal oscillation, x and
+y a die's shifts of ln(f_filter / f_replica) and ln f_replica, and r(c) the trim ratio. The trim ratio is the sum
+of six groups in replica units: the 71 fixed units with the first half of the split unit, the second half (in
+normal mode only) and the four binary groups.
+
+The search runs four steps from the top bit. At each of the 16 counted reference edges the comparator reads
+
+    v = A_t · sin(φ(c) - 2π·fref·τ) + V_os + n
+
+where A_t is the tone's peak at bp, φ(c) the output's phase against the tone for the trial code in test mode, τ
+the comparator's delay and V_os its input offset. The noise n is the filter's output noise in test mode from
+.noise, correlated from one edge to the next by exp(-σ·Tref), σ being the envelope's decay rate. A bit is cleared
+when more than 8 of the 16 decisions lead.
+
+The loop is the equation of doc/loop.md section 3, with the pump's mean current, R, C1 and C2 fitted from the loop
+filter's impedance, one real pole and one pole pair fitted to the transfer from vctrl to the replica's tail, and
+K_osc from the V-to-I's itot against vctrl with f following itot^αr. The lock transient is a cycle-by-cycle model of
+the detector, the pump and the same filter and poles, from vctrl preset at vdd/2 (`buntune/loop.py`).
+
+## 2. Block parameters
+
+The bench measures the following parameters. Every deck includes the run's header and netlist, so the core is its
+extraction and every other block its schematic, and every operating point is checked against the filter's and
+the replica's common modes and the trim ratio of the code before its figures are used.
+
+| Parameter | Deck | Conditions |
+|---|---|---|
+| C1, g1, C2, g2, gm2, gm3 of both resonators | trim mirror from an ideal itot, core, biquad, replica, both comparators, loads; four AC runs, one test current into one node pair each, at 6.5 and 9.5 kHz | corner and 27 C, 1.8 V |
+| f0 of the filter and the replica, where each bp admittance turns real | same deck, two AC sweeps of 6 to 11 kHz | at 100 and 110 nA (α) and at I0 |
+| gm2's DC curve and the replica's nonlinear conductance | one ota_gm2 with its outputs held, gm4 copy and cross-coupled pair on the same swept nodes, own gmc_bias | corner and 27 C, 1.8 V |
+| Test-mode filter, tone gain at bp, output noise | the resonator deck with test_en high, code 8 | 27 C, 1.8 V |
+| Comparator delay | `benches/blocks/comparator_test.sp` as it stands | 27 C, 1.8 V |
+| Trim groups | trim mirror alone, all 16 codes in both modes, six groups fitted | corner and 27 C, 1.8 V |
+| itot against vctrl | bias cell, V-to-I and trim mirror, DC sweep | corner |
+| Pump currents, R, C1, C2, tail poles | bias cell, pump and loop filter at the lock point; the plant with vctrl driven for the tail transfer | corner |
+| Spread of x, y, the trim groups and the comparator offset | the resonator and trim decks on seeds 1 to 20 of the kit's mismatch | corner and 27 C, 1.8 V, one session a seed |
+
+The 1000 model dies are drawn from a Gaussian with the covariance of the 20 seeds' deviations from the nominal
+die, with a fixed seed. The comparator's offset is the DC difference of its coupled gates, which holds almost all
+of it (doc/failures/comparator-coupling-offset.md).
+
+## 3. Results
+
+The figures below come from the model bench in the clean-clone run of 3061bd8 (source: model, with block
+parameters from the extracted core and schematic leaves). The transistor figure is the tuned bench's method run
+inside the model bench at tt.
+
+| Figure | Limit | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|---|
+| itot of the block decks, I0 | | 107.76 nA | 118.62 nA | 100.50 nA | 129.38 nA |
+| Filter over replica at I0, 27 C and 1.8 V | | 1.01149 | 1.01845 | 1.00358 | 1.01820 |
+| Filter over replica at I0, corner | | 1.01149 | 1.01791 | 1.00468 | 1.01844 |
+| Replica amplitude, corner | | 56.7 mV | 62.6 mV | 46.3 mV | 68.9 mV |
+| α, filter and replica | | 0.824, 0.826 | 0.814, 0.814 | 0.827, 0.829 | 0.824, 0.826 |
+| Tone at bp in test mode, output noise, sample correlation | | 49.8 mV, 0.502 mV, 0.586 | 51.5 mV, 0.505 mV, 0.592 | 43.4 mV, 0.499 mV, 0.572 | 44.4 mV, 0.512 mV, 0.570 |
+| Comparator delay, 27 C and 1.8 V | | 70.1 ns | 84.4 ns | 55.4 ns | 84.4 ns |
+| Tuned f0 error, nominal die, code 8 | | +1.15% | +1.79% | +0.46% | +1.83% |
+| Tuned f0 error, transistors (tuned method) | | +1.26% | | | |
+| Model against transistors on tuned f0 | at most 0.5% at tt | 0.115% | | | |
+| f0 error before trim, mean and sigma over 1000 dies | | +1.14%, 0.61% | +1.79%, 0.66% | +0.46%, 0.56% | +1.84%, 0.52% |
+| f0 error before trim, worst die | within 4% | +3.04% | +3.62% | +2.12% | +3.35% |
+| f0 error after trim, lowest and highest die | | -0.90%, +0.98% | -1.03%, +0.95% | -0.80%, +1.11% | -0.97%, +0.95% |
+| f0 error after trim, largest magnitude | at most 1.5% (stretch 1%) | 0.977% | 1.026% | 1.114% | 0.970% |
+| Dies fused at the code nearest 8 kHz | | 85.3% | 85.2% | 83.1% | 84.4% |
+| vctrl, nominal die and over the dies | 0.3 to 1.4 V | 0.838 V, 0.826 to 0.848 V | 0.828 V, 0.815 to 0.837 V | 0.864 V, 0.853 to 0.873 V | 0.914 V, 0.900 to 0.924 V |
+| Dies inside the pump's range | | 100% | 100% | 100% | 100% |
+| Pump up and down, R, C1, C2 | | 2.50, 2.60 nA, 69.6 Mohm, 20.0, 0.502 pF | 2.50, 2.60 nA, 67.7 Mohm, 22.5, 0.569 pF | 2.50, 2.61 nA, 75.0 Mohm, 17.7, 0.439 pF | 2.50, 2.62 nA, 74.7 Mohm, 22.5, 0.568 pF |
+| Tail pole, pair and its damping | | 8.61, 4.95 kHz, 0.409 | 9.24, 4.89 kHz, 0.414 | 7.62, 5.31 kHz, 0.392 | 9.82, 5.76 kHz, 0.445 |
+| K_osc at the nominal lock | | 15.81 kHz/V | 15.57 kHz/V | 13.31 kHz/V | 10.65 kHz/V |
+| Crossover and phase margin, nominal die | at least 45 deg | 449 Hz, 52.9 deg | 429 Hz, 54.0 deg | 412 Hz, 53.2 deg | 328 Hz, 56.8 deg |
+| Phase margin, lowest over the dies' K_osc | at least 45 deg | 52.8 deg | 54.0 deg | 53.1 deg | 56.8 deg |
+| Acquisition from the detector's start to 0.5% | | 2.93 ms | 2.06 ms | 3.18 ms | 3.57 ms |
+
+At tt the corner is the search condition, so both rows of the ratio are one run. The model's tuned f0 error lies
+0.12%, 0.17%, 0.13% and 0.04% below the tuned bench's at tt, ss_cold, ff_hot and ss_hot (+1.26%, +1.96%, +0.59%,
++1.79% in the same run); only tt is a row. The replica amplitude is lower than the tuned bench reads (60.9, 66.8,
+54.7 and 81.1 mV), most at ss_hot, where the model's 68.9 mV leaves out whatever else compresses on bp. Its
+describing functions move gm2 and gm3 by less than 0.1% at these amplitudes, so the f0 figures barely depend on
+it. The
+acquisition is shorter than the system runs' 3.90, 3.26, 3.04 and 4.77 ms from the detector's start to lock,
+which include the comparator's drift after its hold.
+
+The model's worst trimmed error stays inside the specification's 1.5% at every corner and misses the 1% stretch
+at ss_cold and ff_hot, which gates nothing (signoff/pending, model_stretch). The spread of the model's f0 error
+before and after trim is shown below.
+
+![Model f0 error before and after trim](figures/model_spread.png)
+
+The planted fault `tests/faults/trim_bit0_wide.patch` draws the bit-0 unit at four units. On a patched copy the
+model bench at tt gave a worst trimmed error of 1.91%, with 43% of the dies at the nearest code (`signoff sim
+signoff/buntune.toml model --corner tt` on 3061bd8's sources with the patch), and the same fault fails
+`f0_error_trimmed_model` in the sign-off run.
+
+## 4. What the model leaves out
+
+The following terms are not in the model, and the figures above carry none of them.
+
+- The V-to-I's own mismatch, so the dies' vctrl spread is that of the replica and trim mirror alone.
+- A separate curve for gm3 and for the filter's OTAs. gm3 takes gm2's DC curve, which is one cell at the replica's
+  bias, and the filter's compression in test mode takes the same curve.
+- Mismatch of the compression and of the replica amplitude, which are taken on the nominal die.
+- The test path's own offset after autozero (0.039 mV sigma, comparator_test over 20 samples), against the 0.8 mV
+  of the coupled gates that the model draws.
+- The delay of the buffered reference, which clocks the logic's first flip-flop, against the reference edge.
+- The comparator's drift after its power-up hold, in the lock transient.
