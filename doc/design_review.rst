@@ -381,5 +381,6 @@ block from its schematic, from ``signoff sim`` runs of the benches named, unless
      - Four corners did not fit the CI time with a 16 ms deck.
      - The system deck runs 12 ms.
      - A timed clean-clone ``.ci/run`` (README section 2).
-     - Open: the clean-clone run of 30124f9 took 42 minutes on 8 cores, over the 30 aimed at; four attempts on
-       the trimmed bench's cost are in ``doc/failures/ci-time.md`` (signoff/pending, ci_time).
+     - Open: the clean-clone run of 3da124a took 69 minutes (4116 s) on 8 cores, with the model bench and its fault, over the 30
+       aimed at; four attempts on the trimmed bench's cost are in ``doc/failures/ci-time.md`` (signoff/pending,
+       ci_time).

@@ -7,7 +7,8 @@ indirect PLL that locks a replica of the filter's gm2/gm3 resonator, run as an o
 reference, and mirrors the bias current that does so into the filter. The centre frequency therefore follows
 from the match between filter and replica, never from absolute gm or C. A 4-bit trim sets the
 filter-to-replica current ratio over +-10% in 1.25% steps; in test mode a successive-approximation search finds
-the code at 27 C and 1.8 V.
+the code at 27 C and 1.8 V. The datasheet is `doc/datasheet.md`, and the model that predicts the f0 spread before
+and after trim is described in `doc/model.md`.
 
 ## 1. Block diagram
 
@@ -30,15 +31,14 @@ bench.
 
 ## 2. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 30124f9 with an empty HOME, on 8
-cores, which exited 0 in 42 minutes (2498 s) while the test-mode run of `doc/testmode.md` took a ninth process
-on the same machine. signoff/core.toml ended SIGNOFF PASS and signoff/buntune.toml SIGNOFF OPEN with 22 of 24
-items passed, the two open ones being the rows of the model, which is not built yet; both planted faults of
-the macro's configuration were caught, and the 81 tests passed (run folders
-`build/signoff/buntune/spec/BENCH/CORNER`). Every analog bench
-simulated the core from its extraction and every other block from its schematic. The corners are tt (1.8 V,
-27 C), ss_cold (ss, 1.7 V, 0 C, high R and C), ff_hot (ff, 1.9 V, 70 C, low R and C) and ss_hot (ss, 1.7 V,
-70 C, high R and C).
+The figures below come from one run of `.ci/run` on a clean clone of commit 3da124a with an empty HOME, on 8
+cores, which exited 0 in 69 minutes (4116 s). signoff/core.toml ended SIGNOFF PASS and signoff/buntune.toml
+SIGNOFF PASS with every item passed (24 of 24 spec items, 3 of 3 faults); all four planted faults (the noise fault and the model's trim fault of the macro, the logic fault,
+and the core's layout fault) were caught, and the 111 tests passed (run folders
+`build/signoff/buntune/spec/BENCH/CORNER`). Every analog bench simulated the core from its extraction and every
+other block from its schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, high R and C),
+ff_hot (ff, 1.9 V, 70 C, low R and C) and ss_hot (ss, 1.7 V, 70 C, high R and C). The figures of the benches
+other than the model equal those of the run of 30124f9.
 
 | Row (limit) | tt | ss_cold | ff_hot | ss_hot | Bench |
 |---|---|---|---|---|---|
@@ -64,6 +64,11 @@ simulated the core from its extraction and every other block from its schematic.
 | Logic flow, worst setup slack over slow and fast (at least 0) | 4.396 ns | | | | flow |
 | Logic flow, worst hold slack over slow and fast (at least 0) | 0.116 ns | | | | flow |
 | Logic flow, detailed-route violations (at most 0) | 0 | | | | flow |
+| Model, worst trimmed f0 error over 1000 dies (at most 1.5%, stretch 1%) | 0.977% | 1.026% | 1.114% | 0.970% | model |
+| Model against transistors on tuned f0 (at most 0.5%) | 0.115% | | | | model |
+| Model, untrimmed f0 error, mean and sigma over the dies | +1.14%, 0.61% | +1.79%, 0.66% | +0.46%, 0.56% | +1.84%, 0.52% | model |
+| Model, loop phase margin at the nominal lock | 52.9 deg | 54.0 deg | 53.2 deg | 56.8 deg | model |
+| Model, dies with vctrl inside 0.3 to 1.4 V | 100% | 100% | 100% | 100% | model |
 
 The trimmed mismatch row runs five samples of the tt process at 0 C and at 70 C (limit 1.5%), and every sample
 gave a figure. On sample 2 (at both temperatures) and at ff_hot the search fused one code below the code whose AC f0 is nearest
@@ -96,30 +101,31 @@ the system bench is 3.71 uA, the replica's oscillation and the clocks making the
 
 The tuning range, the loop's poles and phase margin and the cold starts are recorded in `doc/tuning.md` and
 `doc/loop.md`. The loop keeps 52 to 57 degrees at the K_osc measured and at least 46.9 degrees at 21 kHz/V.
-The plots below were made by `doc/plots.py` from the clean-clone run of 14f2e64, whose system and tuned
-figures the run of 30124f9 repeated (tt).
+The model bench's figures, its block parameters and what it leaves out are in `doc/model.md`. The plots below
+were made by `doc/plots.py` from the run of 3da124a.
 
-![Filter response at code 8, tt](doc/figures/filter_response.png)
+![Filter response at code 8](doc/figures/filter_response.png)
 
 ![Cold start at tt](doc/figures/cold_start.png)
 
-The table below gives each bench's wall time in that run, with up to eight runs sharing the machine, and the
-time points and Newton iterations of the system runs.
+![Replica frequency against vctrl](doc/figures/tuning_range.png)
 
-| Bench | Runs | Wall time each | Time points, Newton iterations |
-|---|---|---|---|
-| system | 4 | 16 to 19 min | 28580 to 32332, 283956 to 348378 |
-| trimmed | 14 | 9 to 21 min | (reset sessions, not read) |
-| tuned | 4 | 3.0 to 4.1 min | |
-| tuning | 4 | 2.2 to 3.8 min | |
-| flow | 1 | 90 s | |
-| noise | 1 | 54 s | |
-| logic | 1 | under 10 s | |
-| cmfb | 4 | under 10 s | |
+![Model f0 error before and after trim](doc/figures/model_spread.png)
 
-The runs add up to about 305 minutes of wall time, 207 of them in the trimmed bench, so the 8-core run is bound
-by CPU and misses the 30 minutes aimed at, and a 2-core machine needs well over two hours (signoff/pending,
-ci_time, and the attempts in `doc/failures/ci-time.md`).
+The table below gives each bench's wall time in that run, with up to eight runs sharing the machine, taken from
+the run folders' file times.
+
+| Bench | Runs | Wall time each |
+|---|---|---|
+| system | 4 | 13 to 17 min |
+| trimmed | 14 | 7 to 20 min |
+| model | 4, and 4 for its planted fault | 7 to 12 min |
+| tuned | 4 | about 1 to 4 min |
+| tuning | 4 | about 2 to 4 min |
+| flow, noise, logic, cmfb | 7 | under 2 min |
+
+The 8-core run is bound by CPU and misses the 30 minutes aimed at, and a 2-core machine needs well over two hours
+(signoff/pending, ci_time, and the attempts in `doc/failures/ci-time.md`).
 
 ## 3. Pins
 

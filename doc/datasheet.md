@@ -80,8 +80,8 @@ the core included, was simulated from its schematic.
 
 ### 5.1 Corners
 
-The table below gives the figures of one run of the CI script on a clean clone of commit 30124f9 with an empty
-HOME (the clean-clone run of 30124f9), source extracted core. A limit marked "own" is a row of the project's own,
+The table below gives the figures of one run of the CI script on a clean clone of commit 3da124a with an empty
+HOME (the clean-clone run of 3da124a), source extracted core. A limit marked "own" is a row of the project's own,
 and every other limit is the specification's.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | ss_hot | Bench |
@@ -109,24 +109,24 @@ ss_hot draws 4.68 uA. The noise figure comes from .noise with the tuned filter, 
 noise in it, so it is an estimate.
 
 The filter's AC response at code 8 with the control current taken from the replica's resonance is shown below
-(clean-clone run of 30124f9, tuned bench, extracted core).
+(clean-clone run of 3da124a, tuned bench, extracted core).
 
 ![Filter response at code 8, four corners](figures/filter_response.png)
 
 The cold start at tt, from the supply ramp with the 1 mVpp chopped tone applied, is shown below (clean-clone
-run of 30124f9, system bench, extracted core). The detector starts after the comparator's power-up hold and
+run of 3da124a, system bench, extracted core). The detector starts after the comparator's power-up hold and
 about four VCO edges, and vctrl is preset to vdd/2 until then.
 
 ![Cold start at tt](figures/cold_start.png)
 
 The replica's frequency over the charge pump's output range at code 8 is shown below (clean-clone run of
-30124f9, tuning bench, extracted core). Above 1.125 V the V-to-I's pair is fully steered and itot saturates.
+3da124a, tuning bench, extracted core). Above 1.125 V the V-to-I's pair is fully steered and itot saturates.
 
 ![Replica frequency against vctrl](figures/tuning_range.png)
 
 ### 5.2 Search logic
 
-The logic rows below come from the same clean-clone run of 30124f9. Their source is the RTL of sar_trim in
+The logic rows below come from the same clean-clone run of 3da124a. Their source is the RTL of sar_trim in
 Icarus Verilog and the block routed for sky130hd by the stock OpenROAD flow, with the slow and fast corners
 timed at a 5% derate.
 
@@ -142,7 +142,7 @@ timed at a 5% derate.
 
 The trimmed bench runs five mismatch samples of the tt process at 1.8 V, at 0 C and at 70 C, each searching its
 code at 27 C and 1.8 V. The table gives the f0 error after trim, the code fused and vctrl (clean-clone run of
-30124f9, extracted core). The limit is the specification's 1.5% for the error and the project's own 0.3 to
+3da124a, extracted core). The limit is the specification's 1.5% for the error and the project's own 0.3 to
 1.4 V for vctrl.
 
 | Sample | 1 | 2 | 3 | 4 | 5 |
@@ -267,7 +267,7 @@ The whole circuit has run the search as the tester runs it, from a supply ramp w
 | Code found | 7, the code whose normal-mode AC f0 is nearest 8 kHz |
 | f0 after trim | 7997.85 Hz (-0.027%) |
 
-The trimmed bench at tt fuses the same code 7 on the extracted core (+0.20%, clean-clone run of 30124f9),
+The trimmed bench at tt fuses the same code 7 on the extracted core (+0.20%, clean-clone run of 3da124a),
 where the lock point is 0.838 V against the schematic's 0.799 V.
 
 ## 7. Drawn core
@@ -280,10 +280,10 @@ in its inner 7 x 7 units, with filter and replica pairs alternating and a ring o
 core is extracted with its wiring capacitance, and every testbench of the macro simulates that extraction.
 
 The drawn core passes DRC in Magic and in the PDK's KLayout deck and matches its schematic in LVS, and its own
-configuration ended SIGNOFF PASS in the clean-clone run of 30124f9, with its planted layout fault caught by LVS.
+configuration ended SIGNOFF PASS in the clean-clone run of 3da124a, with its planted layout fault caught by LVS.
 Its one row holds the filter resonator's f0 against the replica resonator's, both from AC at equal bias with the
 replica at 8 kHz, with four schematic cmfb cells and one gmc_bias around the extracted core. The table gives
-that row (clean-clone run of 30124f9, resonators bench, extracted core).
+that row (clean-clone run of 3da124a, resonators bench, extracted core).
 
 | Parameter | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
@@ -317,7 +317,7 @@ that gate nothing. Each figure names its run and source.
 | Replica amplitude (replica_amplitude) | 54.7 mV (ff_hot), 60.9 mV (tt), 66.8 mV (ss_cold) and 81.1 mV (ss_hot) peak (tuned bench, extracted core) | 60 mV designed |
 | Comparator ramp bench at the crossed corners (crossings_comparator_ramp) | no clock edge at ss_hot and ff_hot_lowv, because the hold's release stores about 59 mV of the 60 mV-peak test sine on the coupling capacitors, which decays with the 25 ms coupling time constant (`make crossings`, schematic) | clock edges at every crossed corner |
 | Current split at the crossed corners (crossings_current_split) | the bench reads an unchecked DC operating point, which is a working state at tt (3.64 uA) but not at ss_cold (76 uA) or ss_cold_lowc (0.52 uA) (`make crossings`) | figures at every corner |
-| CI time (ci_time) | 42 minutes (2498 s) on 8 cores in the clean-clone run of 30124f9, with runs adding up to about 305 minutes of wall time, 207 of them in the 14 trimmed runs | 30 minutes |
+| CI time (ci_time) | 69 minutes (4116 s) on 8 cores in the clean-clone run of 3da124a, most of it in the 14 trimmed runs, with the model bench and its planted fault adding eight runs | 30 minutes |
 
 The whole circuit at ss_hot still receives its VCO clock 0.84 ms after the comparator's hold ends. The test-mode
 search from a supply ramp was run at tt on the schematic only, not at another corner, on the extracted core or
@@ -330,7 +330,7 @@ The model predicts the tuned f0 and its spread before and after the trim from bl
 a small deck through the sign-off run's own netlist at the corner and at 27 C and 1.8 V (`doc/model.md`). It
 searches each of 1000 dies with the parameters at 27 C and 1.8 V and takes the die's f0 with the corner's, and it
 never simulates the tuned system for its answer. The table gives the model bench of the clean-clone run of
-3061bd8 (source: model, with parameters from the extracted core and schematic leaves). The limits are the
+3da124a (source: model, with parameters from the extracted core and schematic leaves). The limits are the
 specification's except the phase margin, a design target.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_hot |
@@ -344,6 +344,6 @@ specification's except the phase margin, a design target.
 | Tuned f0, model against transistors | at most 0.5% at tt | 0.115% | | | |
 
 The spread of the model's f0 error before and after trim is shown below (model bench, clean-clone run of
-3061bd8, source model).
+3da124a, source model).
 
 ![Model f0 error before and after trim](figures/model_spread.png)
