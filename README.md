@@ -205,7 +205,7 @@ signoff` is the sign-off run that `.ci/run` makes, `make crossings` was last run
 ## 6. Tools
 
 The project needs ngspice 45 (with XSPICE's d_cosim), Magic 8.3 with the sky130A PDK, Python 3 with NumPy and
-pytest, GNU make, Icarus Verilog 13, OpenROAD-flow-scripts with OpenROAD and Yosys (`$FLOW_HOME`), KLayout, and
+pytest (and matplotlib for `make plots`, which `.ci/run` does not run or install), GNU make, Icarus Verilog 13, OpenROAD-flow-scripts with OpenROAD and Yosys (`$FLOW_HOME`), KLayout, and
 `signoff`, the sign-off command
 installed on the machine (`signoff help`). `signoff run signoff/buntune.toml` judges every row of the
 specification; only a run whose last line is SIGNOFF PASS is signed off. Until then the rows still open stand
