@@ -173,6 +173,54 @@ def _crossing(logf, magnitude, level):
     raise MeasureError("the -3 dB points do not both lie in the sweep")
 
 
+def double_injection(tv, ti):
+    """Loop gain from Middlebrook's voltage and current injections at one cut.
+
+    tv = -v(driving side) / v(load side), with a series voltage source in the
+    cut; ti = i(into the driving side) / i(into the load side), with a shunt
+    current source at the cut. Each alone is wrong by the ratio of the two
+    sides' impedances; together they give the return ratio T with both sides
+    loaded as in the closed loop (Middlebrook, Measurement of loop gain in
+    feedback systems, 1975):
+
+        T = (tv ti - 1) / (tv + ti + 2)
+
+    T is positive at low frequency for negative feedback.
+    """
+    tv = np.asarray(tv, dtype=complex)
+    ti = np.asarray(ti, dtype=complex)
+    if tv.shape != ti.shape:
+        raise MeasureError("voltage and current injections of unequal length")
+    denominator = tv + ti + 2
+    if np.any(denominator == 0):
+        raise MeasureError("double injection: tv + ti + 2 is zero")
+    return (tv * ti - 1) / denominator
+
+
+def phase_margin(freq, loop):
+    """Crossover frequency and phase margin (degrees) of a return ratio.
+
+    The crossover is the last fall of |T| through 1, and the phase is unwrapped
+    from the lowest frequency, where T must be real and positive.
+    """
+    freq, loop = _check_sweep(freq, loop)
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain below 1 at the lowest frequency")
+    if abs(np.angle(loop[0])) > math.pi / 4:
+        raise MeasureError(f"loop gain at {freq[0]:g} Hz is not positive (phase "
+                           f"{math.degrees(np.angle(loop[0])):.1f} deg): not negative feedback")
+    falls = [k for k in range(freq.size - 1) if magnitude[k] >= 1 > magnitude[k + 1]]
+    if not falls:
+        raise MeasureError("loop gain does not cross 1 in the sweep")
+    k = falls[-1]
+    logf = np.log(freq)
+    fraction = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
+    crossover = math.exp(logf[k] + fraction * (logf[k + 1] - logf[k]))
+    phase = np.unwrap(np.angle(loop))
+    return crossover, 180 + math.degrees(float(np.interp(math.log(crossover), logf, phase)))
+
+
 # ---- Transients ---------------------------------------------------------------
 
 def fundamental(time, signal, f, start, stop):

@@ -82,14 +82,19 @@ PINS = ["trim3", "trim2", "trim1", "trim0", "test_en", "code3", "code2", "code1"
 class Plant:
     """One die of the macro, with vctrl forced, in one ngspice session."""
 
-    def __init__(self, folder, name, header=None, extra=""):
+    def __init__(self, folder, name, header=None, extra="", top=None):
         self.folder = pathlib.Path(folder)
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         digital = "\n".join(
             f"v{pin} {pin}_src 0 dc 0\nr{pin} {pin}_src {pin} {'10k' if pin.startswith(('trim', 'test')) else '100k'}"
             for pin in PINS)
-        parents = "\n".join(f".include {ROOT / 'design' / f'{p}.spice'}" for p in PARENTS)
+        # top: a netlist that stands in for design/buntune.spice, with the
+        # same buntune_plant ports (the common-mode bench's cut copy)
+        paths = [ROOT / "design" / f"{p}.spice" for p in PARENTS]
+        if top is not None:
+            paths[PARENTS.index("buntune")] = pathlib.Path(top)
+        parents = "\n".join(f".include {path}" for path in paths)
         text = DECK.format(header=header or os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                            parents=parents, vdd=self.vdd, half=TREF / 2, high=TREF / 2 - 1e-6,
                            period=TREF, fref=FREF, digital=digital, extra=extra)

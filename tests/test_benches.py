@@ -55,3 +55,30 @@ def test_decision_samples_leave_the_autozero():
                         end - trimmed.LOGIC_DELAY] + samples:
             edges = (instant - trimmed.FIRST_EDGE) / period
             assert edges == pytest.approx(round(edges), abs=1e-9)
+
+
+# ---- Common-mode loop cuts ------------------------------------------------------------
+
+cmfb = load("cmfb")
+
+
+def test_each_cut_leaves_the_cmfb_output_alone_on_its_net():
+    text = cmfb.cut_plant()
+    lines = [line.split() for line in text.splitlines()]
+    for loop, net, loads, driver in cmfb.CUTS:
+        on_net = [words[0] for words in lines if net in words[1:]]
+        assert sorted(on_net) == sorted([driver[0], f"vz_{loop}", f"iz_{loop}"])
+        on_load = [words[0] for words in lines if f"{net}_o" in words[1:]]
+        assert sorted(on_load) == sorted([name for name, _ in loads] + [f"vz_{loop}"])
+
+
+def test_a_cut_net_with_another_connection_fails(tmp_path, monkeypatch):
+    design = tmp_path / "design"
+    design.mkdir()
+    for path in (cmfb.ROOT / "design").glob("*.spice"):
+        (design / path.name).write_text(path.read_text())
+    top = design / "buntune.spice"
+    top.write_text(top.read_text().replace(".ends buntune_plant", "cextra fctllp vss 1f\n.ends buntune_plant", 1))
+    monkeypatch.setattr(cmfb, "ROOT", tmp_path)
+    with pytest.raises(MeasureError, match="fctllp"):
+        cmfb.cut_plant()

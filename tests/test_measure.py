@@ -172,3 +172,42 @@ def test_worst_of_nothing_fails():
         measure.worst([])
     with pytest.raises(MeasureError):
         measure.lowest([float("nan")])
+
+
+# ---- Loop gain by double injection --------------------------------------------------
+
+def _two_sided_loop(freq):
+    """A transconductor g driving its own admittance ya, the cut, and a load yb
+    whose voltage it senses: T = g / (ya + yb)."""
+    s = 2j * math.pi * np.asarray(freq)
+    g, ya, yb = 1e-6, 1e-6 + s * 1e-12, 0.5e-6 + s * 5e-12
+    tv = (g + yb) / ya          # -v(driving) / v(load), series voltage source
+    ti = (g + ya) / yb          # i(into driving) / i(into load), shunt current
+    return tv, ti, g / (ya + yb)
+
+
+def test_double_injection_gives_the_loaded_loop():
+    freq = np.logspace(0, 7, 141)
+    tv, ti, exact = _two_sided_loop(freq)
+    assert np.allclose(measure.double_injection(tv, ti), exact, rtol=1e-12)
+    # the voltage injection alone leaves the load off the driving side
+    assert abs(tv[-1] / exact[-1]) > 10
+
+
+def test_phase_margin_of_two_poles():
+    freq = np.logspace(-3, 7, 501)
+    s = 2j * math.pi * freq
+    loop = 1e4 / ((1 + s / (2 * math.pi * 1.0)) * (1 + s / (2 * math.pi * 1e4)))
+    crossover, margin = measure.phase_margin(freq, loop)
+    # |T| = 1 where f^2 (1 + f^2/1e8) = 1e8 (f in Hz): f = 7861.5 Hz
+    assert crossover == pytest.approx(7861.5, rel=1e-3)
+    assert margin == pytest.approx(180 - 90 - math.degrees(math.atan(0.78615)), abs=0.05)
+
+
+def test_phase_margin_refuses_positive_feedback_and_no_crossover():
+    freq = np.logspace(-3, 7, 501)
+    s = 2j * math.pi * freq
+    with pytest.raises(MeasureError):
+        measure.phase_margin(freq, -1e4 / (1 + s / (2 * math.pi)))
+    with pytest.raises(MeasureError):
+        measure.phase_margin(freq, 1e4 / (1 + s / (2 * math.pi * 1e9)))

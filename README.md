@@ -56,7 +56,7 @@ other than the model equal those of the run of 30124f9.
 | Largest K_osc on the segments around the lock | 15.9 kHz/V | 14.4 kHz/V | 14.7 kHz/V | 10.1 kHz/V | tuning |
 | Trimmed f0 error (within 1.5%) | +0.20%, code 7 | -0.30%, code 6 | -0.55%, code 7 | -0.28%, code 6 | trimmed |
 | vctrl at the fused code (0.3 to 1.4 V) | 0.838 V | 0.828 V | 0.865 V | 0.915 V | trimmed |
-| CMFB phase margin, worst of four loops (at least 45 deg) | 53.3 deg | 54.6 deg | 52.7 deg | 54.7 deg | cmfb |
+| CMFB phase margin, worst of four loops, double injection (at least 45 deg; signoff sim runs, not the clean-clone run) | 47.32 deg | 55.28 deg | 44.73 deg, unmet | 51.58 deg | cmfb |
 | Input-referred noise at 8 kHz, .noise estimate (at most 150 nV/rtHz, stretch 100) | 105.2 nV/rtHz | (tt only) | (tt only) | (tt only) | noise |
 | Drawn core alone, filter f0 against the replica's (within 4%) | -0.40% | +0.30% | -1.18% | +0.30% | resonators (core.toml) |
 | Search logic against its phase model, failures (at most 0) | 0 | | | | logic |
@@ -238,7 +238,7 @@ ngspice session on one netlist, and only temperature, supply, sources and analys
 | tuning | command | Starts the replica from a supply ramp at vctrl = 0.85 V, then steps vctrl to 1.0, 1.125, 1.4, 0.7, 0.575 and 0.3 V in the same transient and prints the replica's frequency at each, with K_osc on each segment. |
 | trimmed | command | The same search at 27 C and 1.8 V, then the four-step search in one transient with the test comparator in the loop and the logic's timing (section 4): step 0 starts on the reference edge that the logic starts it on, code and az change just after the edges at which the logic changes them, and lead is read at the 16 edges whose decisions the logic counts, half a unit off; then the control search and AC at the corner with the code found. The reference pin is held low during the search so the phase detector rests, and each sample is read where the reference's rising edge would cross mid-rail. tests/test_logic.py fails if these edges or the majority differ from the RTL's in Icarus. |
 | noise | deck | Tunes the filter to 8 kHz by the phase of its output, then .noise at 8 kHz. An estimate: the clocked blocks add no noise in it. |
-| cmfb | deck | Opens each of the four common-mode loops at its control line and prints the worst phase margin. |
+| cmfb | command | Brings the plant to the corner's lock as the tuned bench does (code 8, reference held, vctrl found by secant steps), then, at that vctrl and a checked operating point, cuts each of the four common-mode loops between its cmfb's output and every gate that the output drives and takes its return ratio by Middlebrook's double injection (a series voltage and a shunt current, combined), with the other loops closed. Prints each loop's crossover and margin and the worst margin. |
 | logic | command | Compiles `rtl/sar_trim.sv` with each testbench in Icarus (warnings fail it). `tb/sar_trim_tb.sv` runs the search against a model of the filter's phase against code, dies with f0 errors from fixed seeds, a noise term at each decision, ties and noisy samples near the decision, and checks every step's code, az, done and the final code against the nearest code that the model expects, printing logic.failures; `tb/sar_trim_reset_tb.sv` checks every output after reset and code and done at all times after, printing logic.unknown_outputs. |
 | flow | command | Runs the kit's stock OpenROAD flow on sar_trim for sky130hd (`flow/run.sh`, `flow/README.md`) and prints the worst setup and hold slack over the slow and fast corners with a 5% derate, and the detailed-route violations, read from the flow's own reports. |
 | model | command | Measures block parameters through the run's netlist at the corner and at 27 C and 1.8 V on the corner's process: the admittance matrices of both resonators (four AC runs, one test current each), gm2's DC curve and the replica's nonlinear conductance, the trim mirror's six groups from all 32 code ratios, the test comparator's delay, the filter's test-mode gain and .noise, the V-to-I's itot against vctrl, the pump, lead-lag filter and tail poles; repeats the resonator and trim decks on 20 mismatch seeds. `buntune/model.py` then gives the tuned f0 of the nominal die, draws 1000 dies with the seeds' covariance, searches each with the 27 C parameters (offset, delay, correlated noise, majority of 16) and takes its f0 with the corner's, and gives the loop's phase margin and lock transient. At tt it also runs the tuned bench's method on the transistors and prints the agreement. |

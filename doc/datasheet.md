@@ -96,7 +96,7 @@ and every other limit is the specification's.
 | VCO against the reference, mean of the last 2 ms | within 0.1% (own) | +0.054% | +0.002% | +0.005% | -0.039% | system |
 | Supply current, locked, normal mode | at most 4 uA at tt | 3.71 uA | 3.85 uA | 3.78 uA | 4.68 uA | system |
 | Input-referred noise at 8 kHz, .noise estimate | at most 150 nV/rtHz at tt (stretch 100) | 105.2 nV/rtHz | not run | not run | not run | noise |
-| CMFB phase margin, worst of four loops | at least 45 deg | 53.3 deg | 54.6 deg | 52.7 deg | 54.7 deg | cmfb |
+| CMFB phase margin, worst of four loops, double injection (signoff sim runs, not the clean-clone run) | at least 45 deg | 47.32 deg | 55.28 deg | 44.73 deg, unmet | 51.58 deg | cmfb |
 | Replica amplitude, tuned | | 60.9 mV | 66.8 mV | 54.7 mV | 81.1 mV | tuned |
 | vctrl for 8 kHz, code 8 | 0.3 to 1.4 V (own) | 0.838 V | 0.828 V | 0.865 V | 0.915 V | tuned |
 | vctrl at the fused code | 0.3 to 1.4 V (own) | 0.838 V | 0.828 V | 0.865 V | 0.915 V | trimmed |
@@ -300,8 +300,10 @@ The picture is plotted with KLayout from the GDS that the Magic script draws.
 
 ## 8. Known limitations
 
-The macro meets every binding row that its testbenches measure. The items below are recorded as known misses
-that gate nothing. Each figure names its run and source.
+The macro meets every binding row that its testbenches measure but one: the filter's bp common-mode loop has
+44.73 deg of phase margin at ff_hot against 45 (cmfb_stability and cmfb_filter_bp_ff_hot, signoff sim of the
+cmfb bench, extracted core). The items below are recorded as known misses that gate nothing. Each figure names
+its run and source.
 
 | Item | Figure | Target |
 |---|---|---|
