@@ -15,6 +15,15 @@ xngl rbp_p rbp_n rbp_n rbp_p vbn vdd vss ngl_pair
 xcmbp rbp_p rbp_n vcm ctlbp vbn vdd vss cmfb
 xcmlp rlp_p rlp_n vcm ctllp vbn vdd vss cmfb
 
+* partner of the filter's extra bp phase advance
+* Two equal caps across rbp, one each way round, load each node with four
+* times one cap in the differential mode and leave the common mode alone, so
+* the replica's bp loop is unchanged. With the kit's 0.15 um edge term,
+* 4 (5.925 + 0.15)^2 = (12 + 0.15)^2, so they match the filter's 12 um caps
+* at every capacitor corner.
+xcdp rbp_p rbp_n sky130_fd_pr__cap_mim_m3_1 w=5.925 l=5.925
+xcdn rbp_n rbp_p sky130_fd_pr__cap_mim_m3_1 w=5.925 l=5.925
+
 * start-up kick
 * Deliberate asymmetry: xkick couples the supply ramp into rbp_p only and leaves a
 * differential step that starts the oscillation. Remove it and the replica stays quiet.

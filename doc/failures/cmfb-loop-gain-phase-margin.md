@@ -11,3 +11,6 @@ The copy leaves the ctl diode half a unit, which halves its transconductance and
 ## 3. Fix
 
 Fixed. The ctl diode is one W = 3.5, L = 20 device, and a 0.6 pF MIM capacitor from each cmfb input to ctl carries the common mode past both poles. The four loops show at least 53.7 degrees at tt, ss_cold and ff_hot (schematic). A two-thirds copy needed 2 pF per input for 56 degrees, which lowered both resonators by 16%, so the half copy was kept.
+
+That bench opened each loop with an inductor and drove the load side from a source, which read the loops high;
+the filter bp loop later measured 44.73 degrees at ff_hot by double injection (`cmfb-bp-control-line.md`).
