@@ -21,6 +21,8 @@ TARGET_BAND = 2e-4           # control search ends within 0.02% of the reference
 REPLICA_START = 3e-3         # cold start to the first frequency reading
 SETTLE = 0.5e-3              # after each step of vctrl
 READ = 0.75e-3               # frequency read over the last 6 periods
+FIRST_SLOPE = 13e3           # Hz/V, K_osc near the lock (10 to 16 kHz/V in the tuning bench)
+FIRST_STEP_MIN = 5e-3        # V: a first step of at least 65 Hz, far above the replica's drift
 
 DECK = """\
 * buntune plant: the macro with vctrl driven by the bench
@@ -77,6 +79,20 @@ DIODE_UNITS = 1
 DIODES = [[f"@m.xdut.{block}.xbias.xmd1.msky130_fd_pr__nfet_01v8[id]"] for block in ("xbq", "xrep")]
 
 PINS = ["trim3", "trim2", "trim1", "trim0", "test_en", "code3", "code2", "code1", "code0", "az"]
+
+
+def first_step(freq, largest):
+    """The control search's first step from a replica at `freq`.
+
+    It is sized from K_osc near the lock, so a first point close to the
+    reference is not thrown far off: after a 0.1 V step the replica's
+    amplitude settles over milliseconds and its frequency drifts by tenths of a
+    hertz per step, which a secant between two close points then follows the
+    wrong way. It is at least FIRST_STEP_MIN, so the secant's slope stands
+    clear of that drift, and at most `largest`.
+    """
+    size = min(max(abs(FREF - freq) / FIRST_SLOPE, FIRST_STEP_MIN), largest)
+    return math.copysign(size, FREF - freq)
 
 
 class Plant:
@@ -227,7 +243,7 @@ class Plant:
             below = [point for point in points if point[1] < FREF]
             above = [point for point in points if point[1] > FREF]
             if len(points) == 1:
-                volts = volts + step * (1 if freq < FREF else -1)
+                volts = volts + first_step(freq, step)
             else:
                 (v1, f1, _), (v2, f2, _) = points[-2], points[-1]
                 if f2 == f1:

@@ -352,6 +352,11 @@ block from its schematic, from ``signoff sim`` runs of the benches named, unless
      - Method done; tuned at ss_cold now reads its AC after a supply step where the DC search fails. The model
        bench's resonator decks check the same common modes and trim ratio at every operating point, on every
        seed, and stop when one is off.
+   * - D6
+     - By double injection at the lock, the filter bp common-mode loop had 44.7 degrees at ff_hot.
+     - 0.3 pF more phase advance onto ctlbp, matched across rbp.
+     - The cmfb bench at four corners.
+     - Met: 47.3 to 54.1 degrees.
    * - P5
      - The planned V-to-I capped itot at 120 nA, short of the 1.45 of nominal that the budget asks for.
      - As D1; lock points sit at 29% to 73% of the pair's steering, the input keeps 0.16 V of VDS at 1.4 V and

@@ -106,3 +106,15 @@ def test_bias_state_off_the_code_fails(tmp_path):
             die.operating_point()
     finally:
         die.close()
+
+
+# ---- The control search's first step ----------------------------------------------
+
+@pytest.mark.parametrize("freq, expected", [
+    (7997.57, 5e-3),           # close to the reference: the least step, upward
+    (8907.68, -907.68 / 13e3),  # sized from K_osc, downward
+    (7000.0, 0.0769230769),    # 1000 Hz / 13 kHz/V, under the largest step
+    (9500.0, -0.1),            # clipped at the largest step
+])
+def test_first_step_of_the_control_search(freq, expected):
+    assert plant.first_step(freq, 0.1) == pytest.approx(expected)

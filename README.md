@@ -56,7 +56,8 @@ other than the model equal those of the run of 30124f9.
 | Largest K_osc on the segments around the lock | 15.9 kHz/V | 14.4 kHz/V | 14.7 kHz/V | 10.1 kHz/V | tuning |
 | Trimmed f0 error (within 1.5%) | +0.20%, code 7 | -0.30%, code 6 | -0.55%, code 7 | -0.28%, code 6 | trimmed |
 | vctrl at the fused code (0.3 to 1.4 V) | 0.838 V | 0.828 V | 0.865 V | 0.915 V | trimmed |
-| CMFB phase margin, worst of four loops, double injection (at least 45 deg; signoff sim runs, not the clean-clone run) | 47.32 deg | 55.28 deg | 44.73 deg, unmet | 51.58 deg | cmfb |
+| CMFB phase margin, worst of four loops, double injection at the lock (at least 45 deg) | 49.13 deg | 54.09 deg | 47.34 deg | 51.63 deg | cmfb |
+| Filter bp common-mode loop (at least 45 deg at ff_hot, a row of the project's own) | 64.15 deg | 70.41 deg | 61.49 deg | 68.21 deg | cmfb |
 | Input-referred noise at 8 kHz, .noise estimate (at most 150 nV/rtHz, stretch 100) | 105.2 nV/rtHz | (tt only) | (tt only) | (tt only) | noise |
 | Drawn core alone, filter f0 against the replica's (within 4%) | -0.40% | +0.30% | -1.18% | +0.30% | resonators (core.toml) |
 | Search logic against its phase model, failures (at most 0) | 0 | | | | logic |
@@ -81,8 +82,9 @@ gave a figure. On sample 2 (at both temperatures) and at ff_hot the search fused
 | vctrl, 0 C and 70 C | 0.840, 0.905 V | 0.811, 0.871 V | 0.823, 0.884 V | 0.828, 0.890 V | 0.817, 0.877 V |
 
 The drawn core passes DRC (Magic and the kit's KLayout deck) and LVS, and signoff/core.toml ends SIGNOFF PASS,
-with its planted layout fault caught by LVS. The spread of the untrimmed filter-to-replica f0 ratio is 0.734%
-(1 sigma, 30 seeds, schematic, `make mismatch`, `doc/mismatch.md`), against a budget of 0.7%.
+with its planted layout fault caught by LVS. The spread of the untrimmed filter-to-replica f0 ratio is 0.726%
+(1 sigma, 100 seeds, schematic, `python3 benches/mismatch/run.py --samples 100`, `doc/mismatch.md`), against a
+budget of 0.7%.
 
 The supply current divides as follows at the DC operating point with vctrl at the tt lock
 (`benches/blocks/current_split.sp`, schematic of every block but the extracted core). The transient total of

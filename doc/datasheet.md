@@ -96,7 +96,8 @@ and every other limit is the specification's.
 | VCO against the reference, mean of the last 2 ms | within 0.1% (own) | +0.054% | +0.002% | +0.005% | -0.039% | system |
 | Supply current, locked, normal mode | at most 4 uA at tt | 3.71 uA | 3.85 uA | 3.78 uA | 4.68 uA | system |
 | Input-referred noise at 8 kHz, .noise estimate | at most 150 nV/rtHz at tt (stretch 100) | 105.2 nV/rtHz | not run | not run | not run | noise |
-| CMFB phase margin, worst of four loops, double injection (signoff sim runs, not the clean-clone run) | at least 45 deg | 47.32 deg | 55.28 deg | 44.73 deg, unmet | 51.58 deg | cmfb |
+| CMFB phase margin, worst of four loops, double injection at the lock | at least 45 deg | 49.13 deg | 54.09 deg | 47.34 deg | 51.63 deg | cmfb |
+| Filter bp common-mode loop | at least 45 deg at ff_hot (own) | 64.15 deg | 70.41 deg | 61.49 deg | 68.21 deg | cmfb |
 | Replica amplitude, tuned | | 60.9 mV | 66.8 mV | 54.7 mV | 81.1 mV | tuned |
 | vctrl for 8 kHz, code 8 | 0.3 to 1.4 V (own) | 0.838 V | 0.828 V | 0.865 V | 0.915 V | tuned |
 | vctrl at the fused code | 0.3 to 1.4 V (own) | 0.838 V | 0.828 V | 0.865 V | 0.915 V | trimmed |
@@ -154,19 +155,19 @@ code at 27 C and 1.8 V. The table gives the f0 error after trim, the code fused 
 On sample 2 at both temperatures, and at the ff_hot corner, the search fused one code below the code whose AC
 f0 is nearest 8 kHz. The test comparator's residual offset accounts for this (section 8).
 
-The untrimmed filter-to-replica f0 ratio has a spread of 0.734% (1 sigma) over 30 seeds, against the
-mismatch budget of 0.7%. It was taken by `make mismatch` after gm4 was set for Q = 5 (schematic, tt, itot = 85 nA), and
-it splits as follows.
+The untrimmed filter-to-replica f0 ratio has a spread of 0.726% (1 sigma) over 100 seeds, against the
+mismatch budget of 0.7%. It was taken by `python3 benches/mismatch/run.py --samples 100` (schematic, tt,
+itot = 85 nA), and it splits as follows.
 
 | Contributor | Share of the f0 ratio, 1 sigma |
 |---|---|
 | common-mode loop offsets | 0.60% |
-| gmc_bias chain and ota_gm2 tails | 0.21% |
-| Gm per current of the four ota_gm2, MIM capacitors | 0.27% |
-| trim mirror outputs | 0.093% |
-| Total over the seeds | 0.734% |
+| gmc_bias chain and ota_gm2 tails | 0.22% |
+| Gm per current of the four ota_gm2, MIM capacitors | 0.30% |
+| trim mirror outputs | 0.099% |
+| Total over the seeds | 0.726% |
 
-The mean ratio over the seeds is +1.10% and the nominal ratio is +0.92%.
+The mean ratio over the seeds is +0.91% and the nominal ratio is +0.91%. Seeds 1 to 30 alone give 0.564%.
 
 ### 5.4 Tuning loop
 
@@ -300,10 +301,8 @@ The picture is plotted with KLayout from the GDS that the Magic script draws.
 
 ## 8. Known limitations
 
-The macro meets every binding row that its testbenches measure but one: the filter's bp common-mode loop has
-44.73 deg of phase margin at ff_hot against 45 (cmfb_stability and cmfb_filter_bp_ff_hot, signoff sim of the
-cmfb bench, extracted core). The items below are recorded as known misses that gate nothing. Each figure names
-its run and source.
+The macro meets every binding row that its testbenches measure. The items below are recorded as known misses
+that gate nothing. Each figure names its run and source.
 
 | Item | Figure | Target |
 |---|---|---|
@@ -314,7 +313,7 @@ its run and source.
 | Simulation cost of the detector (pfd_simulation_cost) | Gear integration costs the 12 ms system deck about 1.4 times the time points and 1.2 times the Newton iterations per ms of the trapezoidal 16 ms deck, and the comparison against a deck with vctrl forced was not rerun | 1.5 times the deck with vctrl forced and no PFD, pump or loop filter |
 | Replica amplitude at the bottom of the tuning range (tuning_bottom_amplitude) | 44.1 mV at ff_hot after 2.3 ms at vctrl = 0.3 V, still falling (tuning bench, extracted core) | 30 mV amplitude check |
 | Untrimmed f0 drift (trim_drift) | +1.96%, +1.26%, +0.59% and +1.79% at ss_cold, tt, ff_hot and ss_hot, a drift of up to 0.7% from 27 C (tuned bench, extracted core) | 0.15% systematic line of the f0 budget |
-| Mismatch budget (mismatch_budget_margin) | 0.734% sigma of the untrimmed f0 ratio over 30 seeds, 0.60% of it from the common-mode loops (`make mismatch`, schematic, tt) | 0.7% budget |
+| Mismatch budget (mismatch_budget_margin) | 0.726% sigma of the untrimmed f0 ratio over 100 seeds, 0.60% of it from the common-mode loops (`python3 benches/mismatch/run.py --samples 100`, schematic, tt) | 0.7% budget |
 | Noise stretch row (noise_stretch) | 105.2 nV/rtHz at tt from .noise (noise bench, extracted core) | 100 nV/rtHz, the specification's stretch, which gates nothing |
 | Replica amplitude (replica_amplitude) | 54.7 mV (ff_hot), 60.9 mV (tt), 66.8 mV (ss_cold) and 81.1 mV (ss_hot) peak (tuned bench, extracted core) | 60 mV designed |
 | Comparator ramp bench at the crossed corners (crossings_comparator_ramp) | no clock edge at ss_hot and ff_hot_lowv, because the hold's release stores about 59 mV of the 60 mV-peak test sine on the coupling capacitors, which decays with the 25 ms coupling time constant (`make crossings`, schematic) | clock edges at every crossed corner |

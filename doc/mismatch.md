@@ -71,7 +71,7 @@ The present cell returns half of the sensed-side current into ctl through a pfet
 | ctl diode | pfet_01v8, W = 3.5, L = 20 | 0.70 mV | 0.44 |
 | ota_gm2 loads on ctl, per side of five | pfet_01v8, W = 2, L = 8 | 0.65 mV | 0.22 |
 
-A 0.6 pF MIM capacitor from each input to ctl keeps the loops stable, because the higher gain and the larger pfets put two poles near the crossover. The four loops show at least 53.7 degrees at tt, ss_cold and ff_hot (signoff sim signoff/buntune.toml cmfb --corner C, schematic). At tt every node sits 0.42 mV above vcm, alike in filter and replica. The four cmfb cells draw 187 nA at tt, as before.
+A 0.6 pF MIM capacitor from each input to ctl keeps the loops stable, because the higher gain and the larger pfets put two poles near the crossover; the filter's bp control line, which also drives gm1's loads, has 0.3 pF more from each output (`doc/failures/cmfb-bp-control-line.md`). The cmfb bench's margins are in the datasheet. At tt every node sits 0.42 mV above vcm, alike in filter and replica. The four cmfb cells draw 187 nA at tt, as before.
 
 The tuned bench gives the figures below with the present cell (signoff sim signoff/buntune.toml tuned --corner C, extracted core with schematic leaves). Before the cmfb change it gave +0.33%, 39.17 dB and Q = 4.52 at tt.
 
@@ -89,3 +89,12 @@ The total of 0.67% meets the 0.7% budget with little margin, and the common-mode
 
 gm4 was then set for Q = 5 (six pair devices on sixth-unit lines) and the ngl_pair tail cut to 0.43 of a unit. The same 30 seeds give a ratio sigma of 0.734% against the 0.7% budget, a mean of +1.10% and a nominal ratio of +0.92% (`make mismatch`, schematic, tt, itot 85 nA). The common-mode loops take 0.60% of it, the bias chain and tails 0.21%, the trim mirror 0.093% and Gm per current with the capacitors 0.27%. The fitted common-mode slopes are -0.60, -0.53, +0.84 and +0.52% per mV for the filter bp, filter lp, replica bp and replica lp nodes. The budget is missed and listed in signoff/pending.
 
+## 7. After the extra phase advance on the filter's bp control line
+
+The filter's bp nodes then gained 0.3 pF each to ctlbp, and the replica's bp nodes two 5.925 um caps across
+them. Each seed's draws follow the order of the netlist's devices, so the new MIM instances give seeds 1 to 30
+other devices than before. With the four caps as ideal capacitors of the same values, which draw nothing, the
+same 30 seeds give 0.7342% against 0.7340% before. With the MIM devices, seeds 1 to 100 give a ratio sigma of
+0.726% (0.564% over seeds 1 to 30 alone), a mean of +0.91% and a nominal ratio of +0.91%; the common-mode loops
+take 0.60% of it, the bias chain and tails 0.22%, the trim mirror 0.099% and Gm per current with the capacitors
+0.30% (`python3 benches/mismatch/run.py --samples 100`, schematic, tt, itot 85 nA). The budget is still missed.
