@@ -23,6 +23,7 @@ SETTLE = 0.5e-3              # after each step of vctrl
 READ = 0.75e-3               # frequency read over the last 6 periods
 FIRST_SLOPE = 13e3           # Hz/V, K_osc near the lock (10 to 16 kHz/V in the tuning bench)
 FIRST_STEP_MIN = 5e-3        # V: a first step of at least 65 Hz, far above the replica's drift
+BRACKET_SLACK = 1e-3         # V a secant step may leave the bracket by, about 13 Hz
 
 DECK = """\
 * buntune plant: the macro with vctrl driven by the bench
@@ -93,6 +94,31 @@ def first_step(freq, largest):
     """
     size = min(max(abs(FREF - freq) / FIRST_SLOPE, FIRST_STEP_MIN), largest)
     return math.copysign(size, FREF - freq)
+
+
+def next_vctrl(points, largest):
+    """The control search's next vctrl from its (vctrl, frequency, peak) points.
+
+    After the first step, a secant through the last two points. A secant step
+    that leaves the bracket around 8 kHz by more than BRACKET_SLACK, as where
+    the V-to-I flattens, is replaced by interpolation between the nearest
+    points on each side. The slack lets the secant past an older reading that
+    the replica's slow amplitude drift has since moved by a few hertz.
+    """
+    volts, freq = points[-1][0], points[-1][1]
+    if len(points) == 1:
+        return volts + first_step(freq, largest)
+    (v1, f1, _), (v2, f2, _) = points[-2], points[-1]
+    if f2 == f1:
+        raise measure.MeasureError("replica frequency does not move with vctrl")
+    volts = v2 + (FREF - f2) * (v2 - v1) / (f2 - f1)
+    below = [point for point in points if point[1] < FREF]
+    above = [point for point in points if point[1] > FREF]
+    if below and above:
+        (vb, fb, _), (va, fa, _) = max(below, key=lambda p: p[1]), min(above, key=lambda p: p[1])
+        if not min(vb, va) - BRACKET_SLACK < volts < max(vb, va) + BRACKET_SLACK:
+            volts = vb + (FREF - fb) * (va - vb) / (fa - fb)
+    return volts
 
 
 class Plant:
@@ -240,23 +266,7 @@ class Plant:
             points.append((volts, freq, peak))
             if abs(freq / FREF - 1) < TARGET_BAND:
                 return volts, freq, peak, points
-            below = [point for point in points if point[1] < FREF]
-            above = [point for point in points if point[1] > FREF]
-            if len(points) == 1:
-                volts = volts + first_step(freq, step)
-            else:
-                (v1, f1, _), (v2, f2, _) = points[-2], points[-1]
-                if f2 == f1:
-                    raise measure.MeasureError("replica frequency does not move with vctrl")
-                volts = v2 + (FREF - f2) * (v2 - v1) / (f2 - f1)
-
-                # a secant step that leaves the bracket around 8 kHz is replaced by
-                # interpolation between the nearest points on each side
-                if below and above:
-                    (vb, fb, _), (va, fa, _) = max(below, key=lambda p: p[1]), min(above, key=lambda p: p[1])
-                    if not min(vb, va) < volts < max(vb, va):
-                        volts = vb + (FREF - fb) * (va - vb) / (fa - fb)
-            volts = min(max(volts, 0.0), self.supply)
+            volts = min(max(next_vctrl(points, step), 0.0), self.supply)
             self.set_vctrl(volts)
             self.resume(self.now + SETTLE + READ)
         raise measure.MeasureError(f"no vctrl found for {FREF:.0f} Hz in {limit} steps: {points}")

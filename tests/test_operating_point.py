@@ -118,3 +118,19 @@ def test_bias_state_off_the_code_fails(tmp_path):
 ])
 def test_first_step_of_the_control_search(freq, expected):
     assert plant.first_step(freq, 0.1) == pytest.approx(expected)
+
+
+def test_search_passes_an_older_reading_moved_by_drift():
+    # trimmed bench at 27 C and 1.8 V on the ss process (clean-clone run of
+    # 01906a2): the first reading, taken while the replica's amplitude still
+    # grew, lies 40 uV past the secant's point; the secant stands
+    points = [(0.9, 7997.570, 0.0674), (0.905, 8065.220, 0.0702), (0.9001796, 8002.842, 0.0709)]
+    secant = 0.9001796 + (8000 - 8002.842) * (0.9001796 - 0.905) / (8002.842 - 8065.220)
+    assert plant.next_vctrl(points, 0.1) == pytest.approx(secant)
+    assert secant < 0.9
+
+
+def test_search_interpolates_where_the_secant_overshoots():
+    # the V-to-I flattening: a shallow secant throws the step 25 mV past the bracket
+    points = [(0.9, 7700.0, 0.06), (1.0, 8100.0, 0.06), (0.975, 8080.0, 0.06)]
+    assert plant.next_vctrl(points, 0.1) == pytest.approx(0.9 + 300 * 0.075 / 380)

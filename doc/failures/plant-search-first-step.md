@@ -21,7 +21,18 @@ first point lay further off and the search converged.
 ## 3. Fix
 
 The first step is sized from K_osc near the lock, 13 kHz/V (10 to 16 kHz/V in the tuning bench), at least 5 mV,
-so that the two points of the first secant lie 65 Hz apart or more, far above the drift, and at most the 0.1 V
-it was (`buntune/plant.py`, `first_step`; `tests/test_operating_point.py`). A first step from K_osc had been
-tried before to save time and reverted for no gain (`ci-time.md`, attempt 4); it is kept now for the search's
-sake.
+so that the two points of the first secant lie 65 Hz apart or more, and at most the 0.1 V it was
+(`buntune/plant.py`, `first_step`). A first step from K_osc had been tried before to save time and reverted for no
+gain (`ci-time.md`, attempt 4).
+
+That alone did not do: in the clean-clone run of 01906a2 the same search went 0.9 V (7997.57 Hz), 0.905 V
+(8065.22 Hz), 0.90018 V (8002.84 Hz) and then stalled at 0.90002 V as before. The first reading was taken 3 ms
+after the start while the amplitude still grew (67 to 72 mV over the next 10 ms), and the frequency at a fixed
+vctrl rose by about 5 Hz over that time. The secant's next point, 0.89996 V, lay 40 uV below that first point,
+so the bracket, built on a reading the drift had since moved, replaced it by an interpolation above 0.9 V at
+every step.
+
+A secant step now stands unless it leaves the bracket by more than 1 mV (about 13 Hz), far beyond the drift and
+far short of the overshoots that the bracket catches where the V-to-I flattens (`trimmed-control-search.md`);
+`next_vctrl` holds the rule, and `tests/test_operating_point.py` runs it on the stalled points and on an
+overshoot.
