@@ -62,7 +62,7 @@ from the schematic, from the runs named in section 2.
      - Ratio sigma 0.15%, 7-to-8 step within 6% on 8 samples. The model bench fits the six trim groups to all 32
        ratios of each of 20 seeds and searches 1000 dies with them; the planted fault
        ``tests/faults/trim_bit0_wide.patch`` (bit 0 drawn at four units) takes its worst trimmed error at tt from
-       0.98% to 1.91% and fails ``f0_error_trimmed_model``.
+       1.01% to 1.95% and fails ``f0_error_trimmed_model``.
    * - 7
      - Separate decks for replica and filter simulate two dies and count the mismatch twice.
      - medium
@@ -282,7 +282,7 @@ its status. Figures name their run and source; "clean-clone run" is the ``.ci/ru
      - C2 at C1/20.
      - ``benches/blocks/tail_ac.sp`` at three corners.
      - First pole at 5.1 kHz (tt) and 5.0 kHz (ff_hot), against above 30 kHz: open. Closed by P7. The model
-       bench now fits the tail transfer at each corner's lock point (one pole and one pair) and gives 52.9, 54.0,
+       bench now fits the tail transfer at each corner's lock point (one pole and one pair) and gives 53.0, 54.1,
        53.2 and 56.8 degrees at tt, ss_cold, ff_hot and ss_hot with the detector's half-period delay and C2.
    * - P4
      - The core's row could not run on the core alone.
@@ -296,7 +296,8 @@ its status. Figures name their run and source; "clean-clone run" is the ``.ci/ru
 The drawn core was reviewed from a clean-clone ``.ci/run`` and from single-bench runs inside the specification's
 ranges (D), and the plan revised for those findings was read once more (P). The table gives each case with the
 change made, the test or run that covers it and its status. Figures are from the extracted core with every other
-block from its schematic, from ``signoff sim`` runs of the benches named, unless a row says otherwise.
+block from its schematic; those of D1 to D6, P7 and P9 are from the clean-clone run of f2426f6, the others from
+``signoff sim`` runs of the benches named, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -315,8 +316,8 @@ block from its schematic, from ``signoff sim`` runs of the benches named, unless
        (``doc/tuning.md``).
      - The tuning bench and its rows ``tuning_range_top`` and ``tuning_range_bottom`` at four corners; the
        vctrl rows on the corners and on the mismatch samples.
-     - Met: 10070 to 12669 Hz at 1.4 V and 3114 to 3915 Hz at 0.3 V; tuned vctrl 0.828 to 0.915 V. In the model
-       bench every one of 1000 dies at each corner locks inside the pump's range (vctrl 0.815 to 0.924 V over the
+     - Met: 9971 to 12555 Hz at 1.4 V and 3083 to 3880 Hz at 0.3 V; tuned vctrl 0.834 to 0.922 V. In the model
+       bench every one of 1000 dies at each corner locks inside the pump's range (vctrl 0.820 to 0.932 V over the
        four corners); the V-to-I's own mismatch is not drawn there.
    * - D2
      - Up stayed asserted while the VCO clock was missing after power-up, so vctrl ran into the V-to-I's top
@@ -325,23 +326,23 @@ block from its schematic, from ``signoff sim`` runs of the benches named, unless
        a falling VCO edge; C1 is preset to vdd/2 until then; the trim mirror's gate line is pulled down at
        power-up (``doc/loop.md``).
      - The system bench at four corners, with the start times it prints.
-     - Lock 6.27, 5.53, 5.77, 8.14 ms at tt, ss_cold, ff_hot, ss_hot: the 8 ms budget is missed at ss_hot by
-       0.14 ms (limit 15 ms met). The late clock comes from the comparator's hold release, noted and not
-       mended (``doc/failures/comparator-hold-release-phase.md``).
-       The model's acquisition from the detector's start to 0.5% is 2.93, 2.06, 3.18 and 3.57 ms, against 3.90,
-       3.26, 3.04 and 4.77 ms in the system runs; the model leaves out the comparator's drift after its hold.
+     - Lock 5.27, 5.65, 7.40, 7.14 ms at tt, ss_cold, ff_hot, ss_hot, inside the 8 ms budget (limit 15 ms). The
+       clock's start after the hold varies with the comparator's hold release, noted and not mended
+       (``doc/failures/comparator-hold-release-phase.md``).
+       The model's acquisition from the detector's start to 0.5% is 2.93, 1.56, 3.18 and 3.69 ms, against 2.90,
+       3.36, 4.63 and 4.30 ms in the system runs; the model leaves out the comparator's drift after its hold.
    * - D3
      - Tuned Q was 4.2 to 4.4 and the system gain at ff_hot 0.10 dB inside its limit.
      - gm4 on sixth-unit lines with a six-device pair, gm1 at 40 units set for 40 dB, ngl_pair tail at 0.43 of
        a unit. A row of the project's own on Q.
      - ``tuned_q`` and ``gain_resonance`` at four corners; ``function`` in the system bench;
        ``benches/blocks/gm_ratios.sp``.
-     - Met: Q 5.03 to 5.15, gain 39.62 to 40.33 dB (tuned), 39.37 to 40.05 dB (system).
+     - Met: Q 5.07 to 5.20, gain 39.63 to 40.34 dB (tuned), 39.41 to 40.11 dB (system).
    * - D4
      - The supply current at tt had no margin (3.95 uA).
      - gm1's current down 8.7%, the V-to-I at 159 nA against 235 nA, the gm4 load line at a sixth of a unit.
      - ``system.idd_ua`` at tt; ``benches/blocks/current_split.sp``.
-     - Met: 3.71 uA at tt against 3.8.
+     - Met: 3.75 uA at tt against 3.8.
    * - D5
      - An AC ran from a failed operating point and read a dead filter at -60 dB.
      - Every operating point before an AC or a current reading comes from a reset session, tries a DC search,
@@ -375,7 +376,7 @@ block from its schematic, from ``signoff sim`` runs of the benches named, unless
      - ``benches/blocks/tail_ac.sp`` at four corners and ``buntune/loop.py`` (``doc/loop.md`` section 3,
        ``tests/test_loop.py``).
      - Met: 52.1 to 56.6 degrees at the measured K_osc, 46.9 to 49.6 degrees at 21 kHz/V. The model bench,
-       from its own block decks at each corner's lock point, gives 52.9 to 56.8 degrees, and at least 52.8
+       from its own block decks at each corner's lock point, gives 53.0 to 56.8 degrees, and at least 52.8
        degrees over the K_osc of its 1000 dies.
    * - P8
      - A detector released when the hold ends pumps vctrl up while the replica has not started.
@@ -386,6 +387,6 @@ block from its schematic, from ``signoff sim`` runs of the benches named, unless
      - Four corners did not fit the CI time with a 16 ms deck.
      - The system deck runs 12 ms.
      - A timed clean-clone ``.ci/run`` (README section 2).
-     - Open: the clean-clone run of 3da124a took 69 minutes (4116 s) on 8 cores, with the model bench and its fault, over the 30
+     - Open: the clean-clone run of f2426f6 took 68 minutes (4091 s) on 8 cores, with the model bench and its fault, over the 30
        aimed at; four attempts on the trimmed bench's cost are in ``doc/failures/ci-time.md`` (signoff/pending,
        ci_time).

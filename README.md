@@ -31,64 +31,63 @@ bench.
 
 ## 2. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 3da124a with an empty HOME, on 8
-cores, which exited 0 in 69 minutes (4116 s). signoff/core.toml ended SIGNOFF PASS and signoff/buntune.toml
-SIGNOFF PASS with every item passed (24 of 24 spec items, 3 of 3 faults); all four planted faults (the noise fault and the model's trim fault of the macro, the logic fault,
-and the core's layout fault) were caught, and the 111 tests passed (run folders
+The figures below come from one run of `.ci/run` on a clean clone of commit f2426f6 with an empty HOME, on 8
+cores, which exited 0 in 68 minutes (4091 s). signoff/core.toml ended SIGNOFF PASS and signoff/buntune.toml
+SIGNOFF PASS with every item passed (25 of 25 spec items, 3 of 3 faults); all four planted faults (the noise fault and the model's trim fault of the macro, the logic fault,
+and the core's layout fault) were caught, and the 122 tests passed (run folders
 `build/signoff/buntune/spec/BENCH/CORNER`). Every analog bench simulated the core from its extraction and every
 other block from its schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, high R and C),
-ff_hot (ff, 1.9 V, 70 C, low R and C) and ss_hot (ss, 1.7 V, 70 C, high R and C). The figures of the benches
-other than the model equal those of the run of 30124f9.
+ff_hot (ff, 1.9 V, 70 C, low R and C) and ss_hot (ss, 1.7 V, 70 C, high R and C).
 
 | Row (limit) | tt | ss_cold | ff_hot | ss_hot | Bench |
 |---|---|---|---|---|---|
-| Whole circuit, gain on the 8 kHz fundamental (40 +- 1.5 dB) | 39.69 dB | 40.05 dB | 39.37 dB | 39.95 dB | system |
-| Lock from cold start (at most 15 ms) | 6.27 ms | 5.53 ms | 5.77 ms | 8.14 ms | system |
-| VCO against the reference, last 2 ms (within 0.1%) | +0.054% | +0.002% | +0.005% | -0.039% | system |
-| Supply current, locked (at most 4 uA) | 3.71 uA | (3.85 uA, tt only) | (3.78 uA, tt only) | (4.68 uA, tt only) | system |
-| Tuned f0 error, code 8 (within 4%) | +1.26% | +1.96% | +0.59% | +1.79% | tuned |
-| Tuned gain at resonance (40 +- 1.5 dB) | 39.96 dB | 40.33 dB | 39.62 dB | 40.32 dB | tuned |
-| Tuned Q (4.5 to 5.5, a row of the project's own) | 5.04 | 5.09 | 5.03 | 5.15 | tuned |
-| Replica amplitude, tuned | 60.9 mV | 66.8 mV | 54.7 mV | 81.1 mV | tuned |
-| vctrl for 8 kHz, code 8 (pump range 0.3 to 1.4 V) | 0.838 V | 0.828 V | 0.865 V | 0.915 V | tuned |
-| Replica at vctrl = 1.4 V (at least 8.8 kHz) | 12321 Hz | 11262 Hz | 12669 Hz | 10070 Hz | tuning |
-| Replica at vctrl = 0.3 V (at most 7.2 kHz) | 3481 Hz | 3273 Hz | 3915 Hz | 3114 Hz | tuning |
-| Largest K_osc on the segments around the lock | 15.9 kHz/V | 14.4 kHz/V | 14.7 kHz/V | 10.1 kHz/V | tuning |
-| Trimmed f0 error (within 1.5%) | +0.20%, code 7 | -0.30%, code 6 | -0.55%, code 7 | -0.28%, code 6 | trimmed |
-| vctrl at the fused code (0.3 to 1.4 V) | 0.838 V | 0.828 V | 0.865 V | 0.915 V | trimmed |
+| Whole circuit, gain on the 8 kHz fundamental (40 +- 1.5 dB) | 39.77 dB | 40.11 dB | 39.41 dB | 40.01 dB | system |
+| Lock from cold start (at most 15 ms) | 5.27 ms | 5.65 ms | 7.40 ms | 7.14 ms | system |
+| VCO against the reference, last 2 ms (within 0.1%) | -0.008% | +0.043% | +0.046% | -0.067% | system |
+| Supply current, locked (at most 4 uA) | 3.75 uA | (3.90 uA, tt only) | (3.83 uA, tt only) | (4.73 uA, tt only) | system |
+| Tuned f0 error, code 8 (within 4%) | +1.23% | +1.96% | +0.54% | +1.77% | tuned |
+| Tuned gain at resonance (40 +- 1.5 dB) | 39.97 dB | 40.34 dB | 39.63 dB | 40.33 dB | tuned |
+| Tuned Q (4.5 to 5.5, a row of the project's own) | 5.09 | 5.14 | 5.07 | 5.20 | tuned |
+| Replica amplitude, tuned | 61.4 mV | 66.9 mV | 54.0 mV | 80.7 mV | tuned |
+| vctrl for 8 kHz, code 8 (pump range 0.3 to 1.4 V) | 0.843 V | 0.834 V | 0.871 V | 0.922 V | tuned |
+| Replica at vctrl = 1.4 V (at least 8.8 kHz) | 12206 Hz | 11151 Hz | 12555 Hz | 9971 Hz | tuning |
+| Replica at vctrl = 0.3 V (at most 7.2 kHz) | 3448 Hz | 3240 Hz | 3880 Hz | 3083 Hz | tuning |
+| Largest K_osc on the segments around the lock | 15.8 kHz/V | 14.3 kHz/V | 14.4 kHz/V | 10.0 kHz/V | tuning |
+| Trimmed f0 error (within 1.5%) | +0.16%, code 7 | -0.12%, code 6 | -0.58%, code 7 | -0.30%, code 6 | trimmed |
+| vctrl at the fused code (0.3 to 1.4 V) | 0.843 V | 0.834 V | 0.871 V | 0.922 V | trimmed |
 | CMFB phase margin, worst of four loops, double injection at the lock (at least 45 deg) | 49.13 deg | 54.09 deg | 47.34 deg | 51.63 deg | cmfb |
 | Filter bp common-mode loop (at least 45 deg at ff_hot, a row of the project's own) | 64.15 deg | 70.41 deg | 61.49 deg | 68.21 deg | cmfb |
-| Input-referred noise at 8 kHz, .noise estimate (at most 150 nV/rtHz, stretch 100) | 105.2 nV/rtHz | (tt only) | (tt only) | (tt only) | noise |
+| Input-referred noise at 8 kHz, .noise estimate (at most 150 nV/rtHz, stretch 100) | 105.0 nV/rtHz | (tt only) | (tt only) | (tt only) | noise |
 | Drawn core alone, filter f0 against the replica's (within 4%) | -0.40% | +0.30% | -1.18% | +0.30% | resonators (core.toml) |
 | Search logic against its phase model, failures (at most 0) | 0 | | | | logic |
 | Search logic, unknown outputs after reset (at most 0) | 0 | | | | logic |
 | Logic flow, worst setup slack over slow and fast (at least 0) | 4.396 ns | | | | flow |
 | Logic flow, worst hold slack over slow and fast (at least 0) | 0.116 ns | | | | flow |
 | Logic flow, detailed-route violations (at most 0) | 0 | | | | flow |
-| Model, worst trimmed f0 error over 1000 dies (at most 1.5%, stretch 1%) | 0.977% | 1.026% | 1.114% | 0.970% | model |
-| Model against transistors on tuned f0 (at most 0.5%) | 0.115% | | | | model |
-| Model, untrimmed f0 error, mean and sigma over the dies | +1.14%, 0.61% | +1.79%, 0.66% | +0.46%, 0.56% | +1.84%, 0.52% | model |
-| Model, loop phase margin at the nominal lock | 52.9 deg | 54.0 deg | 53.2 deg | 56.8 deg | model |
+| Model, worst trimmed f0 error over 1000 dies (at most 1.5%, stretch 1%) | 1.007% | 1.119% | 1.048% | 0.979% | model |
+| Model against transistors on tuned f0 (at most 0.5%) | 0.105% | | | | model |
+| Model, untrimmed f0 error, mean and sigma over the dies | +1.11%, 0.69% | +1.77%, 0.75% | +0.43%, 0.62% | +1.81%, 0.58% | model |
+| Model, loop phase margin at the nominal lock | 53.0 deg | 54.1 deg | 53.2 deg | 56.8 deg | model |
 | Model, dies with vctrl inside 0.3 to 1.4 V | 100% | 100% | 100% | 100% | model |
 
 The trimmed mismatch row runs five samples of the tt process at 0 C and at 70 C (limit 1.5%), and every sample
-gave a figure. On sample 2 (at both temperatures) and at ff_hot the search fused one code below the code whose AC f0 is nearest
-8 kHz, which the comparator's residual offset explains (signoff/pending, comparator_autozero_offset).
+gave a figure. Every sample fused the code whose AC f0 is nearest 8 kHz; at ff_hot the search fused one code below
+it, which the comparator's residual offset explains (signoff/pending, comparator_autozero_offset).
 
 | Sample | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|
-| 0 C | +0.28%, code 6 | -1.01%, code 8 | -0.62%, code 7 | -0.20%, code 6 | +0.04%, code 7 |
-| 70 C | +0.11%, code 6 | -0.47%, code 8 | -0.35%, code 7 | -0.31%, code 6 | +0.10%, code 7 |
-| vctrl, 0 C and 70 C | 0.840, 0.905 V | 0.811, 0.871 V | 0.823, 0.884 V | 0.828, 0.890 V | 0.817, 0.877 V |
+| 0 C | +0.28%, code 7 | -0.76%, code 8 | -0.59%, code 7 | +0.13%, code 6 | -0.16%, code 7 |
+| 70 C | +0.27%, code 7 | -0.27%, code 8 | -0.39%, code 7 | -0.08%, code 6 | -0.04%, code 7 |
+| vctrl, 0 C and 70 C | 0.819, 0.883 V | 0.827, 0.891 V | 0.839, 0.906 V | 0.801, 0.858 V | 0.811, 0.873 V |
 
 The drawn core passes DRC (Magic and the kit's KLayout deck) and LVS, and signoff/core.toml ends SIGNOFF PASS,
 with its planted layout fault caught by LVS. The spread of the untrimmed filter-to-replica f0 ratio is 0.726%
 (1 sigma, 100 seeds, schematic, `python3 benches/mismatch/run.py --samples 100`, `doc/mismatch.md`), against a
 budget of 0.7%.
 
-The supply current divides as follows at the DC operating point with vctrl at the tt lock
+The supply current divides as follows at the DC operating point with vctrl at 0.834 V, near the tt lock
 (`benches/blocks/current_split.sp`, schematic of every block but the extracted core). The transient total of
-the system bench is 3.71 uA, the replica's oscillation and the clocks making the difference.
+the system bench is 3.75 uA at its own lock (0.843 V), the replica's oscillation, the clocks and the 9 mV higher vctrl making the difference.
 
 | Block | Current |
 |---|---|
@@ -104,7 +103,7 @@ the system bench is 3.71 uA, the replica's oscillation and the clocks making the
 The tuning range, the loop's poles and phase margin and the cold starts are recorded in `doc/tuning.md` and
 `doc/loop.md`. The loop keeps 52 to 57 degrees at the K_osc measured and at least 46.9 degrees at 21 kHz/V.
 The model bench's figures, its block parameters and what it leaves out are in `doc/model.md`. The plots below
-were made by `doc/plots.py` from the run of 3da124a.
+were made by `doc/plots.py` from the run of f2426f6.
 
 ![Filter response at code 8](doc/figures/filter_response.png)
 
@@ -119,12 +118,13 @@ the run folders' file times.
 
 | Bench | Runs | Wall time each |
 |---|---|---|
-| system | 4 | 13 to 17 min |
-| trimmed | 14 | 7 to 20 min |
-| model | 4, and 4 for its planted fault | 7 to 12 min |
-| tuned | 4 | about 1 to 4 min |
-| tuning | 4 | about 2 to 4 min |
-| flow, noise, logic, cmfb | 7 | under 2 min |
+| system | 4 | 15 to 17 min |
+| trimmed | 14 | 7 to 16 min |
+| model | 4, and 4 for its planted fault | 8 to 19 min |
+| tuned | 4 | about 2 to 3 min |
+| tuning | 4 | about 2 to 3 min |
+| cmfb | 4 | about 2 min, 11 min at ss_cold |
+| flow, noise, logic | 3 | under 2 min |
 
 The 8-core run is bound by CPU and misses the 30 minutes aimed at, and a 2-core machine needs well over two hours
 (signoff/pending, ci_time, and the attempts in `doc/failures/ci-time.md`).

@@ -80,54 +80,54 @@ the core included, was simulated from its schematic.
 
 ### 5.1 Corners
 
-The table below gives the figures of one run of the CI script on a clean clone of commit 3da124a with an empty
-HOME (the clean-clone run of 3da124a), source extracted core. A limit marked "own" is a row of the project's own,
+The table below gives the figures of one run of the CI script on a clean clone of commit f2426f6 with an empty
+HOME (the clean-clone run of f2426f6), source extracted core. A limit marked "own" is a row of the project's own,
 and every other limit is the specification's.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | ss_hot | Bench |
 |---|---|---|---|---|---|---|
-| Gain at resonance, tuned, code 8 | 38.5 to 41.5 dB | 39.96 dB | 40.33 dB | 39.62 dB | 40.32 dB | tuned |
-| Q, tuned, code 8 | 4.5 to 5.5 (own) | 5.04 | 5.09 | 5.03 | 5.15 | tuned |
-| f0 error before trim, code 8 | within 4% | +1.26% | +1.96% | +0.59% | +1.79% | tuned |
-| f0 error after trim, code found at 27 C and 1.8 V | within 1.5% | +0.20% | -0.30% | -0.55% | -0.28% | trimmed |
+| Gain at resonance, tuned, code 8 | 38.5 to 41.5 dB | 39.97 dB | 40.34 dB | 39.63 dB | 40.33 dB | tuned |
+| Q, tuned, code 8 | 4.5 to 5.5 (own) | 5.09 | 5.14 | 5.07 | 5.20 | tuned |
+| f0 error before trim, code 8 | within 4% | +1.23% | +1.96% | +0.54% | +1.77% | tuned |
+| f0 error after trim, code found at 27 C and 1.8 V | within 1.5% | +0.16% | -0.12% | -0.58% | -0.30% | trimmed |
 | Code fused | | 7 | 6 | 7 | 6 | trimmed |
-| Whole circuit, gain on the 8 kHz fundamental | 38.5 to 41.5 dB | 39.69 dB | 40.05 dB | 39.37 dB | 39.95 dB | system |
-| Lock from cold start, to within 0.5% of final f0 | at most 15 ms | 6.27 ms | 5.53 ms | 5.77 ms | 8.14 ms | system |
-| VCO against the reference, mean of the last 2 ms | within 0.1% (own) | +0.054% | +0.002% | +0.005% | -0.039% | system |
-| Supply current, locked, normal mode | at most 4 uA at tt | 3.71 uA | 3.85 uA | 3.78 uA | 4.68 uA | system |
-| Input-referred noise at 8 kHz, .noise estimate | at most 150 nV/rtHz at tt (stretch 100) | 105.2 nV/rtHz | not run | not run | not run | noise |
+| Whole circuit, gain on the 8 kHz fundamental | 38.5 to 41.5 dB | 39.77 dB | 40.11 dB | 39.41 dB | 40.01 dB | system |
+| Lock from cold start, to within 0.5% of final f0 | at most 15 ms | 5.27 ms | 5.65 ms | 7.40 ms | 7.14 ms | system |
+| VCO against the reference, mean of the last 2 ms | within 0.1% (own) | -0.008% | +0.043% | +0.046% | -0.067% | system |
+| Supply current, locked, normal mode | at most 4 uA at tt | 3.75 uA | 3.90 uA | 3.83 uA | 4.73 uA | system |
+| Input-referred noise at 8 kHz, .noise estimate | at most 150 nV/rtHz at tt (stretch 100) | 105.0 nV/rtHz | not run | not run | not run | noise |
 | CMFB phase margin, worst of four loops, double injection at the lock | at least 45 deg | 49.13 deg | 54.09 deg | 47.34 deg | 51.63 deg | cmfb |
 | Filter bp common-mode loop | at least 45 deg at ff_hot (own) | 64.15 deg | 70.41 deg | 61.49 deg | 68.21 deg | cmfb |
-| Replica amplitude, tuned | | 60.9 mV | 66.8 mV | 54.7 mV | 81.1 mV | tuned |
-| vctrl for 8 kHz, code 8 | 0.3 to 1.4 V (own) | 0.838 V | 0.828 V | 0.865 V | 0.915 V | tuned |
-| vctrl at the fused code | 0.3 to 1.4 V (own) | 0.838 V | 0.828 V | 0.865 V | 0.915 V | trimmed |
-| Replica frequency at vctrl = 1.4 V | at least 8.8 kHz (own) | 12321 Hz | 11262 Hz | 12669 Hz | 10070 Hz | tuning |
-| Replica frequency at vctrl = 0.3 V | at most 7.2 kHz (own) | 3481 Hz | 3273 Hz | 3915 Hz | 3114 Hz | tuning |
-| Largest K_osc on the segments around the lock | | 15.9 kHz/V | 14.4 kHz/V | 14.7 kHz/V | 10.1 kHz/V | tuning |
+| Replica amplitude, tuned | | 61.4 mV | 66.9 mV | 54.0 mV | 80.7 mV | tuned |
+| vctrl for 8 kHz, code 8 | 0.3 to 1.4 V (own) | 0.843 V | 0.834 V | 0.871 V | 0.922 V | tuned |
+| vctrl at the fused code | 0.3 to 1.4 V (own) | 0.843 V | 0.834 V | 0.871 V | 0.922 V | trimmed |
+| Replica frequency at vctrl = 1.4 V | at least 8.8 kHz (own) | 12206 Hz | 11151 Hz | 12555 Hz | 9971 Hz | tuning |
+| Replica frequency at vctrl = 0.3 V | at most 7.2 kHz (own) | 3448 Hz | 3240 Hz | 3880 Hz | 3083 Hz | tuning |
+| Largest K_osc on the segments around the lock | | 15.8 kHz/V | 14.3 kHz/V | 14.4 kHz/V | 10.0 kHz/V | tuning |
 
 The supply current is specified at tt only, so the figures of the other corners gate nothing. Note that
-ss_hot draws 4.68 uA. The noise figure comes from .noise with the tuned filter, and the clocked blocks add no
+ss_hot draws 4.73 uA. The noise figure comes from .noise with the tuned filter, and the clocked blocks add no
 noise in it, so it is an estimate.
 
 The filter's AC response at code 8 with the control current taken from the replica's resonance is shown below
-(clean-clone run of 3da124a, tuned bench, extracted core).
+(clean-clone run of f2426f6, tuned bench, extracted core).
 
 ![Filter response at code 8, four corners](figures/filter_response.png)
 
 The cold start at tt, from the supply ramp with the 1 mVpp chopped tone applied, is shown below (clean-clone
-run of 3da124a, system bench, extracted core). The detector starts after the comparator's power-up hold and
+run of f2426f6, system bench, extracted core). The detector starts after the comparator's power-up hold and
 about four VCO edges, and vctrl is preset to vdd/2 until then.
 
 ![Cold start at tt](figures/cold_start.png)
 
 The replica's frequency over the charge pump's output range at code 8 is shown below (clean-clone run of
-3da124a, tuning bench, extracted core). Above 1.125 V the V-to-I's pair is fully steered and itot saturates.
+f2426f6, tuning bench, extracted core). Above 1.125 V the V-to-I's pair is fully steered and itot saturates.
 
 ![Replica frequency against vctrl](figures/tuning_range.png)
 
 ### 5.2 Search logic
 
-The logic rows below come from the same clean-clone run of 3da124a. Their source is the RTL of sar_trim in
+The logic rows below come from the same clean-clone run of f2426f6. Their source is the RTL of sar_trim in
 Icarus Verilog and the block routed for sky130hd by the stock OpenROAD flow, with the slow and fast corners
 timed at a 5% derate.
 
@@ -143,17 +143,17 @@ timed at a 5% derate.
 
 The trimmed bench runs five mismatch samples of the tt process at 1.8 V, at 0 C and at 70 C, each searching its
 code at 27 C and 1.8 V. The table gives the f0 error after trim, the code fused and vctrl (clean-clone run of
-3da124a, extracted core). The limit is the specification's 1.5% for the error and the project's own 0.3 to
+f2426f6, extracted core). The limit is the specification's 1.5% for the error and the project's own 0.3 to
 1.4 V for vctrl.
 
 | Sample | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|
-| 0 C | +0.28%, code 6 | -1.01%, code 8 | -0.62%, code 7 | -0.20%, code 6 | +0.04%, code 7 |
-| 70 C | +0.11%, code 6 | -0.47%, code 8 | -0.35%, code 7 | -0.31%, code 6 | +0.10%, code 7 |
-| vctrl at 0 C and 70 C | 0.840, 0.905 V | 0.811, 0.871 V | 0.823, 0.884 V | 0.828, 0.890 V | 0.817, 0.877 V |
+| 0 C | +0.28%, code 7 | -0.76%, code 8 | -0.59%, code 7 | +0.13%, code 6 | -0.16%, code 7 |
+| 70 C | +0.27%, code 7 | -0.27%, code 8 | -0.39%, code 7 | -0.08%, code 6 | -0.04%, code 7 |
+| vctrl at 0 C and 70 C | 0.819, 0.883 V | 0.827, 0.891 V | 0.839, 0.906 V | 0.801, 0.858 V | 0.811, 0.873 V |
 
-On sample 2 at both temperatures, and at the ff_hot corner, the search fused one code below the code whose AC
-f0 is nearest 8 kHz. The test comparator's residual offset accounts for this (section 8).
+Every sample fused the code whose AC f0 is nearest 8 kHz. At the ff_hot corner the search fused one code below
+it, which the test comparator's residual offset accounts for (section 8).
 
 The untrimmed filter-to-replica f0 ratio has a spread of 0.726% (1 sigma) over 100 seeds, against the
 mismatch budget of 0.7%. It was taken by `python3 benches/mismatch/run.py --samples 100` (schematic, tt,
@@ -197,9 +197,9 @@ The loop is built from the following values (design values, "Tuning loop", secti
 
 ### 5.5 Supply current by block
 
-The supply current divides as follows at the DC operating point with vctrl at the tt lock (`make crossings`,
-current_split bench at tt, extracted core). The transient total of the system bench is 3.71 uA, and the
-replica's oscillation and the clocks make the difference. The bench reads an unchecked operating point, so its
+The supply current divides as follows at the DC operating point with vctrl at 0.834 V, near the tt lock (`make crossings`,
+current_split bench at tt, extracted core). The transient total of the system bench is 3.75 uA at its own lock
+(0.843 V), and the replica's oscillation, the clocks and the 9 mV higher vctrl make the difference. The bench reads an unchecked operating point, so its
 split stands at tt only (section 8).
 
 | Block | Current |
@@ -257,7 +257,8 @@ The first 12 periods of each step let the filter settle, about seven envelope ti
 search ends 114 to 115 periods (14.25 to 14.375 ms) after test_en.
 
 The whole circuit has run the search as the tester runs it, from a supply ramp with the logic inside ngspice
-(`make testmode`, started on 369ecd3, schematic at tt, test_en at 122.5 ms). The table gives its result.
+(`make testmode`, started on 369ecd3, schematic at tt, test_en at 122.5 ms). The table gives its result. That
+netlist predates the extra phase advance on the filter's bp control line, and the run was not repeated after it.
 
 | Figure | Value |
 |---|---|
@@ -268,8 +269,8 @@ The whole circuit has run the search as the tester runs it, from a supply ramp w
 | Code found | 7, the code whose normal-mode AC f0 is nearest 8 kHz |
 | f0 after trim | 7997.85 Hz (-0.027%) |
 
-The trimmed bench at tt fuses the same code 7 on the extracted core (+0.20%, clean-clone run of 3da124a),
-where the lock point is 0.838 V against the schematic's 0.799 V.
+The trimmed bench at tt fuses the same code 7 on the extracted core (+0.16%, clean-clone run of f2426f6),
+where the lock point is 0.843 V against the schematic's 0.799 V in the test-mode run.
 
 ## 7. Drawn core
 
@@ -281,10 +282,10 @@ in its inner 7 x 7 units, with filter and replica pairs alternating and a ring o
 core is extracted with its wiring capacitance, and every testbench of the macro simulates that extraction.
 
 The drawn core passes DRC in Magic and in the PDK's KLayout deck and matches its schematic in LVS, and its own
-configuration ended SIGNOFF PASS in the clean-clone run of 3da124a, with its planted layout fault caught by LVS.
+configuration ended SIGNOFF PASS in the clean-clone run of f2426f6, with its planted layout fault caught by LVS.
 Its one row holds the filter resonator's f0 against the replica resonator's, both from AC at equal bias with the
 replica at 8 kHz, with four schematic cmfb cells and one gmc_bias around the extracted core. The table gives
-that row (clean-clone run of 3da124a, resonators bench, extracted core).
+that row (clean-clone run of f2426f6, resonators bench, extracted core).
 
 | Parameter | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
@@ -306,21 +307,20 @@ that gate nothing. Each figure names its run and source.
 
 | Item | Figure | Target |
 |---|---|---|
-| Model's trimmed f0 error against the stretch (model_stretch) | 0.977%, 1.026%, 1.114% and 0.970% at tt, ss_cold, ff_hot and ss_hot, worst over 1000 dies (model bench, source model) | 1%, the specification's stretch, which gates nothing |
+| Model's trimmed f0 error against the stretch (model_stretch) | 1.007%, 1.119%, 1.048% and 0.979% at tt, ss_cold, ff_hot and ss_hot, worst over 1000 dies (model bench, source model) | 1%, the specification's stretch, which gates nothing |
 | Test comparator offset after autozero (comparator_autozero_offset) | 0.82 mV sigma in all, of which 0.80 mV sigma is the DC difference of the coupled gates, and 0.039 mV sigma for the test path alone (comparator_test block bench, 20 mismatch samples, tt, schematic) | 0.05 mV sigma |
 | Comparator hold release (comparator_hold_release) | first VCO edge 0.09 to 0.84 ms after the hold, and the clock edge moves by up to 30 us against the replica while the stored level relaxes (system bench, extracted core) | not mended in the comparator |
-| Lock at ss_hot (lock_budget_ss_hot) | 8.14 ms at ss_hot, against 6.27, 5.53 and 5.77 ms at tt, ss_cold and ff_hot (system bench, extracted core) | 8 ms lock budget, within the specification's 15 ms |
 | Simulation cost of the detector (pfd_simulation_cost) | Gear integration costs the 12 ms system deck about 1.4 times the time points and 1.2 times the Newton iterations per ms of the trapezoidal 16 ms deck, and the comparison against a deck with vctrl forced was not rerun | 1.5 times the deck with vctrl forced and no PFD, pump or loop filter |
-| Replica amplitude at the bottom of the tuning range (tuning_bottom_amplitude) | 44.1 mV at ff_hot after 2.3 ms at vctrl = 0.3 V, still falling (tuning bench, extracted core) | 30 mV amplitude check |
-| Untrimmed f0 drift (trim_drift) | +1.96%, +1.26%, +0.59% and +1.79% at ss_cold, tt, ff_hot and ss_hot, a drift of up to 0.7% from 27 C (tuned bench, extracted core) | 0.15% systematic line of the f0 budget |
+| Replica amplitude at the bottom of the tuning range (tuning_bottom_amplitude) | 41.4 mV (tt), 46.5 mV (ss_cold), 43.8 mV (ff_hot) and 59.5 mV (ss_hot) at vctrl = 0.3 V (tuning bench, extracted core); at ff_hot it was still falling after 2.3 ms there in the run of the failure note | 30 mV amplitude check |
+| Untrimmed f0 drift (trim_drift) | +1.96%, +1.23%, +0.54% and +1.77% at ss_cold, tt, ff_hot and ss_hot, a drift of up to 0.7% from 27 C (tuned bench, extracted core) | 0.15% systematic line of the f0 budget |
 | Mismatch budget (mismatch_budget_margin) | 0.726% sigma of the untrimmed f0 ratio over 100 seeds, 0.60% of it from the common-mode loops (`python3 benches/mismatch/run.py --samples 100`, schematic, tt) | 0.7% budget |
-| Noise stretch row (noise_stretch) | 105.2 nV/rtHz at tt from .noise (noise bench, extracted core) | 100 nV/rtHz, the specification's stretch, which gates nothing |
-| Replica amplitude (replica_amplitude) | 54.7 mV (ff_hot), 60.9 mV (tt), 66.8 mV (ss_cold) and 81.1 mV (ss_hot) peak (tuned bench, extracted core) | 60 mV designed |
+| Noise stretch row (noise_stretch) | 105.0 nV/rtHz at tt from .noise (noise bench, extracted core) | 100 nV/rtHz, the specification's stretch, which gates nothing |
+| Replica amplitude (replica_amplitude) | 54.0 mV (ff_hot), 61.4 mV (tt), 66.9 mV (ss_cold) and 80.7 mV (ss_hot) peak (tuned bench, extracted core) | 60 mV designed |
 | Comparator ramp bench at the crossed corners (crossings_comparator_ramp) | no clock edge at ss_hot and ff_hot_lowv, because the hold's release stores about 59 mV of the 60 mV-peak test sine on the coupling capacitors, which decays with the 25 ms coupling time constant (`make crossings`, schematic) | clock edges at every crossed corner |
 | Current split at the crossed corners (crossings_current_split) | the bench reads an unchecked DC operating point, which is a working state at tt (3.64 uA) but not at ss_cold (76 uA) or ss_cold_lowc (0.52 uA) (`make crossings`) | figures at every corner |
-| CI time (ci_time) | 69 minutes (4116 s) on 8 cores in the clean-clone run of 3da124a, most of it in the 14 trimmed runs, with the model bench and its planted fault adding eight runs | 30 minutes |
+| CI time (ci_time) | 68 minutes (4091 s) on 8 cores in the clean-clone run of f2426f6, most of it in the 14 trimmed runs, with the model bench and its planted fault adding eight runs | 30 minutes |
 
-The whole circuit at ss_hot still receives its VCO clock 0.84 ms after the comparator's hold ends. The test-mode
+The whole circuit at ss_hot receives its VCO clock 0.31 ms after the comparator's hold ends in this run, and 0.84 ms in the clean-clone run of 3da124a. The test-mode
 search from a supply ramp was run at tt on the schematic only, not at another corner, on the extracted core or
 over mismatch, and the trimmed bench starts its search from an operating point. The bp DC offset of a mismatch
 sample was not run. The tuning bench was run on the nominal die at the four corners only.
@@ -331,20 +331,20 @@ The model predicts the tuned f0 and its spread before and after the trim from bl
 a small deck through the sign-off run's own netlist at the corner and at 27 C and 1.8 V (`doc/model.md`). It
 searches each of 1000 dies with the parameters at 27 C and 1.8 V and takes the die's f0 with the corner's, and it
 never simulates the tuned system for its answer. The table gives the model bench of the clean-clone run of
-3da124a (source: model, with parameters from the extracted core and schematic leaves). The limits are the
+f2426f6 (source: model, with parameters from the extracted core and schematic leaves). The limits are the
 specification's except the phase margin, a design target.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
-| f0 error before trim, code 8, mean and sigma over the dies | | +1.14%, 0.61% | +1.79%, 0.66% | +0.46%, 0.56% | +1.84%, 0.52% |
-| f0 error before trim, code 8, worst die | within 4% | +3.04% | +3.62% | +2.12% | +3.35% |
-| f0 error after trim, lowest and highest die | | -0.90%, +0.98% | -1.03%, +0.95% | -0.80%, +1.11% | -0.97%, +0.95% |
-| f0 error after trim, worst die | at most 1.5% (stretch 1%) | 0.977% | 1.026% | 1.114% | 0.970% |
-| Loop phase margin, nominal die | at least 45 deg | 52.9 deg | 54.0 deg | 53.2 deg | 56.8 deg |
+| f0 error before trim, code 8, mean and sigma over the dies | | +1.11%, 0.69% | +1.77%, 0.75% | +0.43%, 0.62% | +1.81%, 0.58% |
+| f0 error before trim, code 8, worst die | within 4% | +3.22% | +3.88% | +2.17% | +3.45% |
+| f0 error after trim, lowest and highest die | | -0.97%, +1.01% | -1.02%, +1.12% | -0.93%, +1.05% | -0.98%, +0.92% |
+| f0 error after trim, worst die | at most 1.5% (stretch 1%) | 1.007% | 1.119% | 1.048% | 0.979% |
+| Loop phase margin, nominal die | at least 45 deg | 53.0 deg | 54.1 deg | 53.2 deg | 56.8 deg |
 | Dies with vctrl inside the pump range, 0.3 to 1.4 V | all dies | 100% | 100% | 100% | 100% |
-| Tuned f0, model against transistors | at most 0.5% at tt | 0.115% | | | |
+| Tuned f0, model against transistors | at most 0.5% at tt | 0.105% | | | |
 
 The spread of the model's f0 error before and after trim is shown below (model bench, clean-clone run of
-3da124a, source model).
+f2426f6, source model).
 
 ![Model f0 error before and after trim](figures/model_spread.png)

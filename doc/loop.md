@@ -139,15 +139,15 @@ The system deck runs 12 ms from a supply ramp with Gear integration (doc/failure
 is the start of the first period after which every replica period stays within 0.5% of the final frequency,
 which must lie within 0.1% of the reference.
 
-The cold starts of the final netlist gave the following figures (`signoff sim signoff/buntune.toml system`,
-extracted core, every other block from its schematic).
+The cold starts gave the following figures in the clean-clone run of f2426f6 (system bench, extracted core,
+every other block from its schematic).
 
 | Corner | Hold ends | First VCO edge | Detector starts | Lock | VCO error, last 2 ms | Gain | Supply | Time points, Newton iterations |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.91 ms | 2.00 ms | 2.37 ms | 6.27 ms | +0.054% | 39.69 dB | 3.712 uA | 31324, 335085 |
-| ss_cold | 1.61 ms | 1.75 ms | 2.27 ms | 5.53 ms | +0.002% | 40.05 dB | 3.851 uA | 32332, 348378 |
-| ff_hot | 2.33 ms | 2.48 ms | 2.73 ms | 5.77 ms | +0.005% | 39.37 dB | 3.778 uA | 29397, 315805 |
-| ss_hot | 1.99 ms | 2.83 ms | 3.37 ms | 8.14 ms | -0.039% | 39.95 dB | 4.676 uA | 28580, 283956 |
+| tt | 1.91 ms | 2.02 ms | 2.37 ms | 5.27 ms | -0.008% | 39.77 dB | 3.751 uA | 30964, 334406 |
+| ss_cold | 1.61 ms | 1.76 ms | 2.30 ms | 5.65 ms | +0.043% | 40.11 dB | 3.901 uA | 31902, 340581 |
+| ff_hot | 2.33 ms | 2.47 ms | 2.77 ms | 7.40 ms | +0.046% | 39.41 dB | 3.827 uA | 29344, 319345 |
+| ss_hot | 1.99 ms | 2.30 ms | 2.84 ms | 7.14 ms | -0.067% | 40.01 dB | 4.732 uA | 31687, 362308 |
 
 The detector's start and the preset work at every corner: vctrl stays at vdd/2 until run rises and never runs
 to the V-to-I's top. The clean-clone run of e48adde took 28954 time points and 390961 Newton iterations for 16 ms
@@ -157,15 +157,16 @@ change took 1713 points and 22827 iterations a millisecond at tt, against 1810 a
 
 ## 7. Open points
 
-Lock within the 8 ms of the lock budget is met at tt, ss_cold and ff_hot and missed at ss_hot by 0.14 ms (the
-specification's limit is 15 ms). At ss_hot the replica starts last, so the detector starts at 3.37 ms, 0.84 ms of
-it spent between the hold's end and the first VCO edge. The loop then crosses the reference at 4.4 ms, overshoots
-to +3.9% at 6 ms and settles into the 0.5% band only at 8.1 ms, more slowly than its 56 degrees of margin at the
-measured K_osc predict. An earlier state of this netlist, which released the detector on the rising VCO edge,
+Lock is within the 8 ms of the lock budget at every corner in the run above, 7.40 ms at worst at ff_hot (the
+specification's limit is 15 ms). The lock time moves by a millisecond or more with the replica's phase at the
+comparator's release: in the clean-clone run of 3da124a, before the filter's bp control line gained its extra
+phase advance, the same deck locked in 6.27, 5.53, 5.77 and 8.14 ms, and at ss_hot the first VCO edge came 0.84 ms
+after the hold. An earlier state of this netlist, which released the detector on the rising VCO edge,
 locked in 5.15, 5.40, 5.65 and 6.39 ms at tt, ss_cold, ff_hot and ss_hot. That release reads up to a period of
 lag whatever the phase (doc/failures/pfd-start-phase.md), which happened to help at ss_hot, where the replica
 starts slow, so the falling-edge release was kept.
 
 After the comparator's hold, its stored input level relaxes for several milliseconds, which moves the VCO edge
 against the replica's zero crossing by up to 30 us (doc/failures/comparator-hold-release-phase.md). The first
-VCO edge follows the hold by 0.09 to 0.84 ms depending on the replica's phase at the release.
+VCO edge follows the hold by 0.09 to 0.84 ms depending on the replica's phase at the release (0.11 to 0.31 ms
+in the run above).

@@ -70,53 +70,58 @@ of it (doc/failures/comparator-coupling-offset.md).
 
 ## 3. Results
 
-The figures below come from the model bench in the clean-clone run of 3da124a (source: model, with block
+The figures below come from the model bench in the clean-clone run of f2426f6 (source: model, with block
 parameters from the extracted core and schematic leaves). The transistor figure is the tuned bench's method run
 inside the model bench at tt.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
-| itot of the block decks, I0 | | 107.76 nA | 118.62 nA | 100.50 nA | 129.38 nA |
-| Filter over replica at I0, 27 C and 1.8 V | | 1.01149 | 1.01845 | 1.00358 | 1.01820 |
-| Filter over replica at I0, corner | | 1.01149 | 1.01791 | 1.00468 | 1.01844 |
-| Replica amplitude, corner | | 56.7 mV | 62.6 mV | 46.3 mV | 68.9 mV |
-| α, filter and replica | | 0.824, 0.826 | 0.814, 0.814 | 0.827, 0.829 | 0.824, 0.826 |
-| Tone at bp in test mode, output noise, sample correlation | | 49.8 mV, 0.502 mV, 0.586 | 51.5 mV, 0.505 mV, 0.592 | 43.4 mV, 0.499 mV, 0.572 | 44.4 mV, 0.512 mV, 0.570 |
+| itot of the block decks, I0 | | 109.01 nA | 120.07 nA | 101.62 nA | 130.95 nA |
+| Filter over replica at I0, 27 C and 1.8 V | | 1.01121 | 1.01818 | 1.00331 | 1.01794 |
+| Filter over replica at I0, corner | | 1.01121 | 1.01768 | 1.00441 | 1.01817 |
+| Replica amplitude, corner | | 57.0 mV | 62.9 mV | 46.6 mV | 69.2 mV |
+| α, filter and replica | | 0.824, 0.826 | 0.814, 0.814 | 0.826, 0.829 | 0.824, 0.826 |
+| Tone at bp in test mode, output noise, sample correlation | | 49.8 mV, 0.499 mV, 0.589 | 51.6 mV, 0.503 mV, 0.595 | 43.4 mV, 0.496 mV, 0.574 | 44.5 mV, 0.509 mV, 0.573 |
 | Comparator delay, 27 C and 1.8 V | | 70.1 ns | 84.4 ns | 55.4 ns | 84.4 ns |
-| Tuned f0 error, nominal die, code 8 | | +1.15% | +1.79% | +0.46% | +1.83% |
-| Tuned f0 error, transistors (tuned method) | | +1.26% | | | |
-| Model against transistors on tuned f0 | at most 0.5% at tt | 0.115% | | | |
-| f0 error before trim, mean and sigma over 1000 dies | | +1.14%, 0.61% | +1.79%, 0.66% | +0.46%, 0.56% | +1.84%, 0.52% |
-| f0 error before trim, worst die | within 4% | +3.04% | +3.62% | +2.12% | +3.35% |
-| f0 error after trim, lowest and highest die | | -0.90%, +0.98% | -1.03%, +0.95% | -0.80%, +1.11% | -0.97%, +0.95% |
-| f0 error after trim, largest magnitude | at most 1.5% (stretch 1%) | 0.977% | 1.026% | 1.114% | 0.970% |
-| Dies fused at the code nearest 8 kHz | | 85.3% | 85.2% | 83.1% | 84.4% |
-| vctrl, nominal die and over the dies | 0.3 to 1.4 V | 0.838 V, 0.826 to 0.848 V | 0.828 V, 0.815 to 0.837 V | 0.864 V, 0.853 to 0.873 V | 0.914 V, 0.900 to 0.924 V |
+| Tuned f0 error, nominal die, code 8 | | +1.12% | +1.77% | +0.43% | +1.81% |
+| Tuned f0 error, transistors (tuned method) | | +1.23% | | | |
+| Model against transistors on tuned f0 | at most 0.5% at tt | 0.105% | | | |
+| f0 error before trim, mean and sigma over 1000 dies | | +1.11%, 0.69% | +1.77%, 0.75% | +0.43%, 0.62% | +1.81%, 0.58% |
+| f0 error before trim, worst die | within 4% | +3.22% | +3.88% | +2.17% | +3.45% |
+| f0 error after trim, lowest and highest die | | -0.97%, +1.01% | -1.02%, +1.12% | -0.93%, +1.05% | -0.98%, +0.92% |
+| f0 error after trim, largest magnitude | at most 1.5% (stretch 1%) | 1.007% | 1.119% | 1.048% | 0.979% |
+| Dies fused at the code nearest 8 kHz | | 84.4% | 82.1% | 85.1% | 85.0% |
+| vctrl, nominal die and over the dies | 0.3 to 1.4 V | 0.843 V, 0.831 to 0.853 V | 0.833 V, 0.820 to 0.843 V | 0.870 V, 0.858 to 0.879 V | 0.921 V, 0.907 to 0.932 V |
 | Dies inside the pump's range | | 100% | 100% | 100% | 100% |
-| Pump up and down, R, C1, C2 | | 2.50, 2.60 nA, 69.6 Mohm, 20.0, 0.502 pF | 2.50, 2.60 nA, 67.7 Mohm, 22.5, 0.569 pF | 2.50, 2.61 nA, 75.0 Mohm, 17.7, 0.439 pF | 2.50, 2.62 nA, 74.7 Mohm, 22.5, 0.568 pF |
-| Tail pole, pair and its damping | | 8.61, 4.95 kHz, 0.409 | 9.24, 4.89 kHz, 0.414 | 7.62, 5.31 kHz, 0.392 | 9.82, 5.76 kHz, 0.445 |
-| K_osc at the nominal lock | | 15.81 kHz/V | 15.57 kHz/V | 13.31 kHz/V | 10.65 kHz/V |
-| Crossover and phase margin, nominal die | at least 45 deg | 449 Hz, 52.9 deg | 429 Hz, 54.0 deg | 412 Hz, 53.2 deg | 328 Hz, 56.8 deg |
-| Phase margin, lowest over the dies' K_osc | at least 45 deg | 52.8 deg | 54.0 deg | 53.1 deg | 56.8 deg |
-| Acquisition from the detector's start to 0.5% | | 2.93 ms | 2.06 ms | 3.18 ms | 3.57 ms |
+| Pump up and down, R, C1, C2 | | 2.50, 2.60 nA, 69.6 Mohm, 20.0, 0.502 pF | 2.50, 2.60 nA, 67.7 Mohm, 22.5, 0.569 pF | 2.49, 2.61 nA, 75.0 Mohm, 17.7, 0.439 pF | 2.50, 2.62 nA, 74.7 Mohm, 22.5, 0.568 pF |
+| Tail pole, pair and its damping | | 8.61, 5.00 kHz, 0.408 | 9.24, 4.94 kHz, 0.413 | 7.61, 5.36 kHz, 0.391 | 9.82, 5.82 kHz, 0.444 |
+| K_osc at the nominal lock | | 15.70 kHz/V | 15.50 kHz/V | 13.32 kHz/V | 10.52 kHz/V |
+| Crossover and phase margin, nominal die | at least 45 deg | 446 Hz, 53.0 deg | 427 Hz, 54.1 deg | 412 Hz, 53.2 deg | 325 Hz, 56.8 deg |
+| Phase margin, lowest over the dies' K_osc | at least 45 deg | 52.8 deg | 54.1 deg | 53.1 deg | 56.8 deg |
+| Acquisition from the detector's start to 0.5% | | 2.93 ms | 1.56 ms | 3.18 ms | 3.69 ms |
 
 At tt the corner is the search condition, so both rows of the ratio are one run. The model's tuned f0 error lies
-0.12%, 0.17%, 0.13% and 0.04% below the tuned bench's at tt, ss_cold, ff_hot and ss_hot (+1.26%, +1.96%, +0.59%,
-+1.79% in the same run); only tt is a row. The replica amplitude is lower than the tuned bench reads (60.9, 66.8,
-54.7 and 81.1 mV), most at ss_hot, where the model's 68.9 mV leaves out whatever else compresses on bp. Its
-describing functions move gm2 and gm3 by less than 0.1% at these amplitudes, so the f0 figures barely depend on
-it. The
-acquisition is shorter than the system runs' 3.90, 3.26, 3.04 and 4.77 ms from the detector's start to lock,
-which include the comparator's drift after its hold.
+0.10%, 0.19% and 0.11% below the tuned bench's at tt, ss_cold and ff_hot and 0.03% above it at ss_hot (+1.23%,
++1.96%, +0.54%, +1.77% in the same run); only tt is a row. The replica amplitude is lower than the tuned bench
+reads (61.4, 66.9, 54.0 and 80.7 mV), most at ss_hot, where the model's 69.2 mV leaves out whatever else
+compresses on bp. Its describing functions move gm2 and gm3 by less than 0.1% at these amplitudes, so the f0
+figures barely depend on it. The acquisition compares with the system runs' 2.90, 3.36, 4.63 and 4.30 ms from
+the detector's start to lock, which include the comparator's drift after its hold.
+
+The 20 seeds draw other devices than in the run of 3da124a: the kit draws each instance's mismatch in the
+netlist's order, and the filter's extra bp phase advance and its partner in the replica added four MIM instances
+(doc/mismatch.md section 7). The untrimmed sigma over the dies is 0.58% to 0.75% here against 0.52% to 0.66%
+there; the mismatch bench, with those four caps as ideal capacitors so that each seed draws the same devices,
+gives the same ratio spread before and after them.
 
 The model's worst trimmed error stays inside the specification's 1.5% at every corner and misses the 1% stretch
-at ss_cold and ff_hot, which gates nothing (signoff/pending, model_stretch). The spread of the model's f0 error
+at tt, ss_cold and ff_hot, which gates nothing (signoff/pending, model_stretch). The spread of the model's f0 error
 before and after trim is shown below.
 
 ![Model f0 error before and after trim](figures/model_spread.png)
 
 The planted fault `tests/faults/trim_bit0_wide.patch` draws the bit-0 unit at four units, so the codes' steps
-are uneven and no longer monotonic. In the same run it took the model's worst trimmed error to 1.91%, 2.10%, 1.85% and 2.03% at tt, ss_cold, ff_hot and ss_hot, with
-43% to 44% of the dies at the nearest code, and failed `f0_error_trimmed_model`. In the run of 3061bd8 its
+are uneven and no longer monotonic. In the same run it took the model's worst trimmed error to 1.95%, 1.94%, 1.82% and 2.04% at tt, ss_cold, ff_hot and ss_hot, with
+38% to 45% of the dies at the nearest code, and failed `f0_error_trimmed_model`. In the run of 3061bd8 its
 ss_cold run stopped at an operating point off its state, so the fault was not counted
 (doc/failures/model-ss-cold-operating-point.md).

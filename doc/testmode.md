@@ -77,8 +77,10 @@ machine with a CI run for 42 of them).
 The code that the logic found with the real test comparator in the loop equals the AC-nearest code. Every
 logic pin sat at a level half a period after each clock edge, the logic's codes followed the majority of the
 samples read from the record, and code and done held from done to the end of the run. The trimmed bench at tt,
-on the extracted core and from an operating point, fuses the same code 7 (+0.20%, README section 2); this run
-simulates the core from its schematic, whose lock point is 0.799 V against the extracted core's 0.838 V.
+on the extracted core and from an operating point, fuses the same code 7 (+0.16%, README section 2); this run
+simulates the core from its schematic, whose lock point is 0.799 V against the extracted core's 0.843 V. This run
+is of the netlist before the filter's bp control line gained 0.3 pF of phase advance from each output
+(`doc/failures/cmfb-bp-control-line.md`), and it was not rerun after that change.
 
 The run is of the schematic at tt only. It was not run at another corner, on the extracted core, or over
 mismatch, and its samples were all unanimous, so it does not exercise a decision near a tie; the logic bench

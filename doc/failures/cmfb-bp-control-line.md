@@ -29,7 +29,7 @@ voltage and a shunt current injection there (Middlebrook), all four loops closed
 cmfb_filter_bp_ff_hot keeps the filter bp loop at ff_hot in view.
 
 The circuit: 0.3 pF more MIM (12 x 12 um) from each filter output to ctlbp, in biquad.spice, so the loop crosses
-over on the capacitive path: 61.49 degrees at ff_hot on the filter bp loop (signoff sim, at this commit). Each
+over on the capacitive path: 61.49 degrees at ff_hot on the filter bp loop (clean-clone run of f2426f6). Each
 filter bp node carries 0.3 pF more in the differential mode. The replica gets the same differential load from
 two 5.925 um caps across rbp, one each way round, which leave its common mode alone. Both resonators move down
 by about 1% together and the tuned vctrl rises by about 6 mV.
@@ -50,3 +50,7 @@ Tried at ff_hot and not kept (signoff sim of the cmfb bench, each on its own cop
 The filter-to-replica mismatch with the new caps as ideal capacitors, so that each seed draws the same devices
 as before, is 0.7342% against 0.7340% over seeds 1 to 30 (`make mismatch`, schematic, tt). The input-referred
 noise is 104.98 nV/rtHz against 105.19 at tt (signoff sim of the noise bench).
+
+In the clean-clone run of f2426f6 the worst of the four loops has 49.13, 54.09, 47.34 and 51.63 degrees at tt,
+ss_cold, ff_hot and ss_hot, the replica's lp loop in each case, and the filter's bp loop 64.15, 70.41, 61.49 and
+68.21 degrees.

@@ -36,3 +36,8 @@ A secant step now stands unless it leaves the bracket by more than 1 mV (about 1
 far short of the overshoots that the bracket catches where the V-to-I flattens (`trimmed-control-search.md`);
 `next_vctrl` holds the rule, and `tests/test_operating_point.py` runs it on the stalled points and on an
 overshoot.
+
+In the clean-clone run of f2426f6 every trimmed run gave a figure. The tuned bench at ss_cold there read its AC
+at an operating point found by gmin stepping, where a `signoff sim` of 9124d3d had found it only after a supply
+step: +1.96% and Q = 5.14 against +1.76% and Q = 4.96. Both states passed the operating-point check, so the
+figure at ss_cold depends by about 0.2% on which search finds the state; this was not looked into further.
