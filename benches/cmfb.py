@@ -113,11 +113,8 @@ def main():
     top.write_text(cut_plant())
     die = plant.Plant(folder, "cmfb", top=top)
     try:
-        die.set_code(8, test_mode=False)
-        die.set_reference(False)
-        volts, freq, peak, points = die.find_vctrl(0.9)
-        for step, (v, f, a) in enumerate(points):
-            print(f"step {step}: vctrl {v:.4f} V, replica {f:.2f} Hz, {a * 1e3:.1f} mV peak")
+        volts, freq, peak, points = die.tune()
+        print("\n".join(plant.step_lines(points)))
         die.set_conditions(die.temp, die.supply, ramp=False)
         die.operating_point()
         print(f"operating point by {die.op_method}")

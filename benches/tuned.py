@@ -15,11 +15,8 @@ from buntune.session import SimulationError  # noqa: E402
 def main():
     die = plant.Plant(os.environ["SIGNOFF_DIR"], "tuned")
     try:
-        die.set_code(8, test_mode=False)
-        die.set_reference(False)
-        volts, freq, peak, points = die.find_vctrl(0.9)
-        for step, (v, f, a) in enumerate(points):
-            print(f"step {step}: vctrl {v:.4f} V, replica {f:.2f} Hz, {a * 1e3:.1f} mV peak")
+        volts, freq, peak, points = die.tune()
+        print("\n".join(plant.step_lines(points)))
         f0, gain, q = die.filter_ac()
         print(f"AC operating point by {die.op_method}")
     finally:

@@ -121,6 +121,12 @@ def next_vctrl(points, largest):
     return volts
 
 
+def step_lines(points):
+    """One line for each point of a control search."""
+    return [f"step {step}: vctrl {v:.4f} V, replica {f:.2f} Hz, {a * 1e3:.1f} mV peak"
+            for step, (v, f, a) in enumerate(points)]
+
+
 class Plant:
     """One die of the macro, with vctrl forced, in one ngspice session."""
 
@@ -270,6 +276,13 @@ class Plant:
             self.set_vctrl(volts)
             self.resume(self.now + SETTLE + READ)
         raise measure.MeasureError(f"no vctrl found for {FREF:.0f} Hz in {limit} steps: {points}")
+
+    def tune(self):
+        """The tuned lock: code 8 in normal mode, the reference held so the
+        detector rests, and vctrl found for the replica at 8 kHz from 0.9 V."""
+        self.set_code(8, test_mode=False)
+        self.set_reference(False)
+        return self.find_vctrl(0.9)
 
     # ---- Small-signal and operating point ---------------------------------------------
 

@@ -106,9 +106,7 @@ def transistor_f0(folder):
     """The tuned bench's f0 at code 8: the replica run to 8 kHz, the filter from AC."""
     die = plant.Plant(folder, "tuned")
     try:
-        die.set_code(8, test_mode=False)
-        die.set_reference(False)
-        die.find_vctrl(0.9)
+        die.tune()
         f0, _, _ = die.filter_ac()
     finally:
         die.close()
